@@ -1,0 +1,44 @@
+# moomix
+
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCHES := gain s11 iip3 ifbw power ringdown noise startup pdown system
+PYTHON  ?= python3
+
+.PHONY: all sim test pytest signoff clean
+
+all: seq-lib
+
+include make/logic.mk
+
+# Run every bench of the mixer at the typical corner
+sim: all
+	@for bench in $(BENCHES); do \
+	    echo "sim: $$bench at tt"; \
+	    signoff sim signoff/moomix.toml $$bench --corner tt || exit 1; \
+	done
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Sign off every configuration, keeping each log
+signoff: all
+	@mkdir -p build/logs
+	@status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "signoff: $$config"; \
+	    signoff run $$config > build/logs/$$name.log 2>&1; \
+	    code=$$?; tail -n 60 build/logs/$$name.log; \
+	    verdict=$$(tail -n 1 build/logs/$$name.log); \
+	    case "$$verdict" in \
+	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	        *) echo "signoff: $$config ended with '$$verdict' (exit $$code)"; status=1 ;; \
+	    esac; \
+	done; \
+	echo "signoff: pending items"; cat signoff/pending; \
+	exit $$status
+
+test: pytest signoff
+
+clean:
+	rm -rf build

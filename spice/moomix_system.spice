@@ -1,0 +1,41 @@
+* moomix with its wake-up sequencer
+
+* Pass vlogic={vdd} from the bench, so the bridges swing to the supply
+* in use. signoff puts the project's root in place of $ROOT, because each
+* run has its own folder.
+.subckt moomix_system RFIN LOP LON IFP IFN CLK EN READY VDDA VSS TP TN SP SN GP GN VB1 VB2 VBP VLOCM FC
++ params: vlogic=1.5 seqlib="$ROOT/build/seq/mix_seq_cosim.so"
+
+* Analog top
+* EN reaches the power-down path directly, so power-down needs no clock.
+xanalog RFIN LOP LON IFP IFN EN FC VDDA VSS TP TN SP SN GP GN VB1 VB2 VBP VLOCM moomix
+
+* Buffer the enable into the logic
+xbuf_en EN VSS VSS VDDA VDDA en_logic sky130_fd_sc_hd__buf_2
+
+* Gate the clock
+* The gate opens with EN and closes on READY, so no flop toggles in
+* power-down or once the bias has settled.
+xgate_enable READY en_logic VSS VSS VDDA VDDA gate_enable sky130_fd_sc_hd__and2b_1
+xgate CLK gate_enable VSS VSS VDDA VDDA gclk sky130_fd_sc_hd__dlclkp_1
+
+* Sequencer
+* Keep one d_cosim instance of this library in a run, because a second one
+* crashed ngspice. The vectors run MSB first: {en, clk} in, {ready, fc} out.
+aseq_in [en_logic gclk] [en_digital gclk_digital] seq_adc
+aseq [en_digital gclk_digital] [ready_digital fc_digital] seq_cosim
+aseq_out [ready_digital fc_digital] [ready_seq fc_seq] seq_dac
+
+* Buffer the sequencer outputs
+xbuf_fc fc_seq VSS VSS VDDA VDDA FC sky130_fd_sc_hd__buf_2
+xbuf_ready ready_seq VSS VSS VDDA VDDA READY sky130_fd_sc_hd__buf_2
+
+* Bridge models
+* Every delay and edge is set here, because XSPICE defaults to 1 ns.
+.model seq_adc adc_bridge in_low={0.4*vlogic} in_high={0.6*vlogic}
++ rise_delay=10p fall_delay=10p
+.model seq_cosim d_cosim simulation={seqlib} delay=100p
+.model seq_dac dac_bridge out_low=0 out_high={vlogic} out_undef={0.5*vlogic}
++ input_load=1f t_rise=100p t_fall=100p
+
+.ends moomix_system

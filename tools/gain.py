@@ -1,0 +1,54 @@
+"""Conversion gain"""
+
+import math
+
+from figures import differential, emit, parser, progress, quantity, require_axis, run
+from spectrum import Spectrum, base_frequency, products
+from wrdata import read
+
+
+def conversion_gain(table, rf, positive, negative, f_rf, f_lo, start, stop):
+    """Gain in dB from the RF pin tone to the differential IF tone."""
+    f_if = abs(f_rf - f_lo)
+    base = base_frequency([f_rf, f_lo])
+
+    # Transform the IF and the RF pin over the same window
+    output = Spectrum(table.axis, differential(table, positive, negative), base, start, stop)
+    pin = Spectrum(table.axis, table.real(rf), base, start, stop)
+    expected = products([f_rf], [f_lo], 3, output.nyquist)
+    progress(f"{output.periods} period(s) of {base / 1e6:.6g} MHz on {output.points} points")
+
+    # Measure both tones
+    if_tone = output.tone(f_if, expected)
+    rf_tone = pin.tone(f_rf, expected)
+    progress(
+        f"IF {if_tone.amplitude * 1e3:.4g} mV at {f_if / 1e6:.6g} MHz ({if_tone.margin_db:.0f} dB over floor), "
+        f"RF {rf_tone.amplitude * 1e3:.4g} mV at {f_rf / 1e9:.6g} GHz ({rf_tone.margin_db:.0f} dB over floor)"
+    )
+    return 20 * math.log10(if_tone.amplitude / rf_tone.amplitude)
+
+
+def main(argv=None):
+    parse = parser("Conversion gain from the RF pin to the differential IF.")
+    parse.add_argument("file", help="wrdata transient")
+    parse.add_argument("--rf", default="rfin", help="RF pin column (default rfin)")
+    parse.add_argument("--pos", default="ifp", help="positive IF column (default ifp)")
+    parse.add_argument("--neg", default="ifn", help="negative IF column (default ifn)")
+    parse.add_argument("--f-rf", required=True, type=quantity, help="RF frequency, Hz")
+    parse.add_argument("--f-lo", required=True, type=quantity, help="LO frequency, Hz")
+    parse.add_argument("--start", required=True, type=quantity, help="window start, s")
+    parse.add_argument("--stop", required=True, type=quantity, help="window stop, s")
+    options = parse.parse_args(argv)
+
+    def measure():
+        table = require_axis(read(options.file), "time")
+        progress(f"read {table.path} ({len(table)} points)")
+        gain = conversion_gain(table, options.rf, options.pos, options.neg,
+                               options.f_rf, options.f_lo, options.start, options.stop)
+        emit("conv_gain_db", gain)
+
+    run(measure)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,63 @@
+# moomix
+
+moomix is a 2.44 GHz double-balanced downconversion mixer for the low-IF receiver of an IEEE 802.15.4 sensor node, built as a SKY130 hard macro on a 1.5 V supply (1.42 to 1.58 V, -40 to 85 C). The RF pin drives a merged phase-splitting transconductance stage. A common-gate nfet_01v8 (M1) matches the 50 ohm source, and a common-source nfet_01v8 (M2), whose gate is coupled to the same pin, delivers the opposite phase, so no balun is needed. Each drain sits on its own 2.44 GHz tank to VDDA, and MIM capacitors fold the two RF currents into the sources of a pfet_01v8 switching quad with its own PMOS tails. The quad commutates into res_high_po IF loads with a filter MIM, so the Gm stage and the quad never stack. A constant-gm beta-multiplier bias with power-down sets the Gm devices, a Vgs-over-R branch sets the tails, and a replica sets the quad common mode. A SystemVerilog sequencer wakes the macro from the 32 MHz clock.
+
+```
+            VDDA           VDDA                    VDDA       VDDA
+             |              |                       |          |
+          Lp 10n         Ln 10n                   tail P     tail N    gate VBP
+             |TP            |TN                     |SP        |SN
+ RFIN --+---M1 (CG)        M2 (CS)      TP --Ccp----+   TN --Ccn--+
+        |   gate VB1       gate from RFIN           quad M3..M6, gates GP/GN from
+       Lin 10n             via Cb, bias VB2         LOP/LON via MIM, bias VLOCM
+        |                                           IFP, IFN: RL and CF to VSS
+       VSS
+                 mix_bias: beta multiplier, VB1 VB2 VBP VLOCM, power-down on EN
+                 mix_seq: EN sync, FC release, READY, clock gate on CLK
+```
+
+## Results
+
+Every figure below is from the schematic, with estimated wire loads and the coils as lumped models, from `signoff run signoff/moomix.toml` on this tree (build/signoff/moomix/spec/table.md). The core has not been drawn, so nothing here comes from an extracted layout. The corners are tt (1.5 V, 25 C), slow_cold (ss, 1.42 V, -40 C, high R and C) and fast_hot (ff, 1.58 V, 85 C, low R and C).
+
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Conversion gain, 2 MHz IF (dB) | at least 6 | 12.1 | 12.0 | 12.4 |
+| S11, 2.400 to 2.4835 GHz (dB) | at most -8 | -29.8 | -22.8 | -22.1 |
+| IIP3, -30 dBm tones (dBm) | at least -8 | 2.4 | 2.2 | 0.6 |
+| IF -3 dB bandwidth (MHz) | at least 60 | 230 | 190 | 304 |
+| Active power (mW) | at most 10 at tt | 8.0 | 6.5 | 11.1 |
+| Power-down current (uA) | at most 5 | 0.76 | 0.68 | 0.76 |
+| Gm bias error 1 us after EN (%) | at most 2 | 0.0002 | 0.005 | 0.00002 |
+| Quad bias error 1 us after EN (%) | at most 2 | 0.00005 | 0.0002 | 0.00002 |
+| Quad common-mode error 1 us after EN (%) | at most 2 | 0.002 | 0.00001 | 0.001 |
+| Gain after wake-up, whole circuit with sequencer (dB) | at least 6 | 12.1 | 12.0 | 12.4 |
+| Ringdown 10 ns after a kick (dB) | at most -20 | -70.9 | -69.7 | -72.2 |
+| DSB noise figure, estimate (dB) | stretch, at most 12 | 9.3 | 10.4 | 8.1 |
+
+The noise figure is an estimate from .noise with the quad frozen by DC currents into its gates, because ngspice has no periodic noise analysis. The IF offset and LO feedthrough come from 10 mismatch samples at tt: the offset spans -4.8 to 4.3 mV (sigma 2.8 mV) and the LO power at the RF pin spans -93.6 to -77.9 dBm. The power row runs at tt alone, so the active power at slow_cold and fast_hot comes from `signoff sim signoff/moomix.toml power --corner CORNER` on the same schematic. At fast_hot it exceeds 10 mW, because the Gm devices then carry 2.1 to 2.3 mA, and the specification bounds power at tt only. The sequencer's Icarus benches report no failure and no unknown output, and the stock OpenROAD flow routes it with no violation, with 16.9 ns of setup slack at the slow Liberty corner and 0.18 ns of hold slack at the fast one, both with a 5% derate.
+
+What is not met or not built yet is listed in signoff/pending, and CI prints that list.
+
+## Using it
+
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make sim` | builds the sequencer library and runs each bench of the mixer at tt, printing its figures |
+| `make test` | runs the measurement tests with pytest, then `signoff run` on each configuration in signoff/, keeping each log in build/logs/ |
+
+EN must be low while VDDA ramps up for the wake-up timing to hold. With EN already high the bias still starts, more slowly at slow_cold, and the sequencer runs its whole count before READY rises.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | mix_core, mix_bias, the moomix top with coils and wire loads, and moomix_system with the sequencer |
+| benches/ | plain ngspice decks, one a figure, and the two bench rigs they include |
+| rtl/, tb/, flow/, make/ | sequencer, its Icarus benches, its OpenROAD flow, and its make rules |
+| tools/ | measurement scripts that the benches run after ngspice |
+| tests/ | tests of tools/ and the small decks and data they use |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | design review table, design failures and recorded runs |

@@ -1,0 +1,24 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix that was made.
+
+## Quad tails in triode at the first sizing
+The first tails (pfet_01v8, W = 120 um, L = 0.5 um) carried 79 uA instead of 1.1 mA with VBP at 0.45 V, and at L = 0.25 um they sat in triode with 0.12 V across them. The cause is the high threshold of pfet_01v8 (about 0.9 V at L = 0.5 um, 0.75 V at L = 0.15 um), which leaves little room between the supply, the tail and the switches. The tails are now W = 240 um at L = 0.25 um with about 0.24 V of saturation voltage, the switches are W = 60 um, and VLOCM comes from a replica that keeps 0.3 V across the tails at tt.
+
+## Kit device multiplier ignored
+An nfet_01v8 written with `mult=10` carried the current of a single device, so a device sized that way would have run at a tenth of its current. The kit subcircuit passes `mult` on to nothing in this set-up. Wide devices are written with their total width and `nf` fingers, which the model bins per finger, and no device uses `mult` or `m`.
+
+## IIP3 products under the floor check
+The first iip3 run used a 100 ns window from 50 ns at the default tolerance, and the 40 MHz IM3 product read only 19.7 dB above the numerical floor, so the measurement refused it. The window held one period of the 10 MHz base, so every bin was a mixing product and the start-up transient of the LO coupling leaked into them. The deck now runs to 300 ns, takes two base periods from 100 ns (5 MHz bins, half of them empty) and sets reltol to 1e-4. The IM3 products then sit 44 dB over the floor.
+
+## Ringdown counted RC relaxation as ringing
+After a kick at the LO pins the quad gates relax through 10 kOhm into about 1 pF, so their swing 10 ns later was only 20 dB down although nothing rang. The ringdown figure now takes the RF stage's swing after both kicks, and the quad gates are printed separately from a window 20 ns after the kick.
+
+## Sequencer deadlock after power-up with EN high
+With READY taken from its flag alone, flops that woke with the flag set closed the clock gate at once and stopped the count for good, with the fast-charge switches still closed. READY now also needs the count at 32 and the released flag, and every register resets to 0. The sequencer bench runs every power-up state of the count and flags with EN high.
+
+## Fast-charge release one clock early
+With FC decoded straight from the count, FC fell on the 10th gated clock edge, 281 to 312 ns after EN, which misses the 313 to 344 ns window. FC and READY are now registered, so FC falls on the 11th edge (about 328 ns) and READY rises on the 35th (about 1078 ns).
+
+## Power-down bench lost its earlier runs
+The pdown deck computed its worst current from vectors of three transient runs, but each run has its own plot, and the vectors of the earlier runs were out of reach. The deck now carries each result over as a variable.
