@@ -1,5 +1,5 @@
 moomix bias start-up from power-down
-.param prf1=-200 frf1=2.44e9 flo=2.43e9 lo_amp=0 clk_amp={vdd} en_rise=200n en_fall=10u
+.param prf1=-200 frf1=2.44e9 flo=2.43e9 lo_amp=0 lo_start=0 clk_amp={vdd} en_rise=200n en_fall=10u
 .include spice/moomix.spice
 .include spice/moomix_system.spice
 .include benches/system_rig.spice
@@ -20,6 +20,20 @@ if fc_at_enable < half
 end
 if ready_at_enable > half
   echo "ERROR: READY high before EN rose"
+  quit 1
+end
+
+* refuse a final state without bias current
+meas tran gm_final avg v(vdda) from=2.6u to=3.1u
+meas tran tp_final avg v(tp) from=2.6u to=3.1u
+meas tran if_final avg v(ifp) from=2.6u to=3.1u
+let gm_drop = gm_final - tp_final
+if gm_drop < 0.005
+  echo "ERROR: Gm stage has no bias current after wake-up"
+  quit 1
+end
+if if_final < 0.1
+  echo "ERROR: quad tails have no bias current after wake-up"
   quit 1
 end
 

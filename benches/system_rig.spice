@@ -19,8 +19,8 @@ RSRC RFS1 RFIN 50
 
 * LO, differential square wave with 30 ps edges behind 50 ohm per side
 .param lo_period={1/flo} lo_edge=30p
-VLOP LOPS 0 pulse({-lo_amp} {lo_amp} 0 {lo_edge} {lo_edge} {lo_period/2-lo_edge} {lo_period})
-VLON LONS 0 pulse({lo_amp} {-lo_amp} 0 {lo_edge} {lo_edge} {lo_period/2-lo_edge} {lo_period})
+VLOP LOPS 0 pulse({-lo_amp} {lo_amp} {lo_start} {lo_edge} {lo_edge} {lo_period/2-lo_edge} {lo_period})
+VLON LONS 0 pulse({lo_amp} {-lo_amp} {lo_start} {lo_edge} {lo_edge} {lo_period/2-lo_edge} {lo_period})
 RLOP LOPS LOP 50
 RLON LONS LON 50
 

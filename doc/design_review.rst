@@ -20,9 +20,11 @@ table gives the fix that the design carries and the bench or run that covers it.
        limit, while a d_cosim bench draws nothing for them.
      - high
      - The kit clock-gate cell (dlclkp) at the CLK input, opened by EN and closed by
-       READY, at transistor level in moomix_system. The flops' leakage from the
-       flow's power report is not added yet.
-     - pdown, with the clock running and stopped, printing clock_delta_ua.
+       READY, at transistor level in moomix_system, behind a kit AND gate that holds
+       the gate's own clock inverter still while EN is low. The flops' leakage from
+       the flow's power report is not added yet.
+     - pdown, with the clock running and stopped, printing clock_delta_ua (0.006 uA
+       at tt, 0.03 uA at fast_hot).
    * - R2
      - A power-down bench that starts from an operating point with EN low always finds
        the beta multiplier's zero-current state, so it cannot see a loop that keeps
@@ -55,7 +57,8 @@ table gives the fix that the design carries and the bench or run that covers it.
      - high
      - Tails of about 1.1 mA from a branch that holds within 3% over the corners
        (Vgs over a res_high_po resistor instead of the constant-gm current).
-     - iip3 at every corner. The IM3 slope run at -25 dBm is not recorded yet.
+     - iip3 at every corner, and a run at -25 dBm tones at slow_cold that gives IM3
+       slopes of 2.8 and 3.0, recorded with the project's runs.
    * - R6
      - A 10 MHz grid of IF points needed 12 to 52 windows to find a 120 to 500 MHz
        pole, beyond the time budget.
@@ -78,3 +81,90 @@ table gives the fix that the design carries and the bench or run that covers it.
      - medium
      - Loads drawn 5.73 um wide, about 250 ohm, so the IF sits at 0.22 to 0.29 V.
      - power prints if_dc_v at each corner.
+
+Later cases
+-----------
+
+The cases below were found after the first circuit was built, by a second reading of
+the plan and by a fresh review of the plan as built. Cases S1 and S2 came from reading
+alone. Cases T1 to T6 were worked through with small hand simulations, using device
+sizes that the reviewer had to guess where the plan gave none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - VDDA ramps with EN already high, so no reset reaches the sequencer. Flops that
+       wake with READY set close the clock gate and hold the fast-charge switches
+       closed while READY reports a settled macro.
+     - high
+     - FC and READY are decoded from one count that holds at 32, and READY also needs
+       the count at 32 and the released flag, so every power-up state runs to the end.
+       The bias start-up now also works with EN high during the ramp (T3). The
+       datasheet asks for EN low while VDDA ramps, because the wake-up timing is only
+       defined from an EN edge.
+     - seqbench runs all 1024 power-up states of the count, synchroniser and flags
+       with EN high. A supply ramp with EN high was run on mix_bias at three corners
+       (not a CI bench).
+   * - S2
+     - The gain, S11, IIP3 and IF bandwidth rows hold for the extracted core, but the
+       configuration judges them on the schematic core, so layout capacitance at SP,
+       SN or RFIN could be missed.
+     - medium
+     - Not built yet. Once the core is drawn it gets its layout key in
+       signoff/moomix.toml, so every bench simulates its extraction, and its wire loads
+       leave moomix.
+     - signoff/pending (extracted_rows).
+   * - T1
+     - The tail-current loop in mix_bias (Vgs of an nfet forced across a
+       res_high_po) had 0.2 pF at its dominant node against a pole near 100 MHz at the
+       resistor node. Its closed-loop response peaked by 4.4 dB at tt, and the
+       reviewer's version of it oscillated.
+     - high
+     - The dominant-node MIM is now about 1 pF. A larger one slowed the tails' start-up
+       past 2% at slow_cold.
+     - bias_loop, with the project row bias_loop_peaking (at most 1 dB at every
+       corner), and a 1 uA kick whose ring-down it prints.
+   * - T2
+     - The tail loop has no start-up of its own, so a bench that starts from an
+       operating point could find it dead and still pass power, ringdown or the IF
+       offset.
+     - medium
+     - In the built circuit the loop's dominant node is fed by a mirror of the
+       beta multiplier, which starts it. The benches that begin from an operating point
+       now fail unless the Gm stage and the tails carry current, and startup fails
+       without current after the wake-up.
+     - power, ringdown, mismatch and startup.
+   * - T3
+     - The beta multiplier's start-up node was precharged only while EN was low, so
+       with EN high during the supply ramp the bias stayed dead. Short EN pulses could
+       also leave it dead.
+     - high
+     - A long pfet, gated by the multiplier's own nfet gate, now holds the start-up
+       node high whenever the loop is dead, and the EN-gated precharge stays for short
+       pulses.
+     - Supply ramps with EN high at three corners, and EN pulses low of 0.1 to 20 ns
+       at tt and slow_cold, run on mix_bias outside CI. The loop starts at slow_cold
+       between 2 and 4.9 us after a 1 us ramp.
+   * - T4
+     - Flops that power up with READY set and EN high stop the clock for good.
+     - medium
+     - As S1. With the bias now starting in that case the macro works, but READY may
+       rise before the bias has settled, so EN must be low during the supply ramp.
+     - seqbench.
+   * - T5
+     - Only the gain bench would fail loudly on a dead bias.
+     - medium
+     - As T2.
+     - power, ringdown, mismatch and startup.
+   * - T6
+     - pdown ran the LO over its whole wake-up, about 10 CPU minutes a corner.
+     - low
+     - The LO starts as EN falls in each pdown run.
+     - Bench times from a whole sign-off run, recorded with the project's runs.

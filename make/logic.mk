@@ -30,10 +30,10 @@ $(SEQ_LIB): $(SEQ_RTL) $(SEQ_COSIM)
 	@echo "seq-lib: built $@"
 
 seq-bench:
-	tb/seq_bench.sh
+	tb/icarus.sh seq_bench failures
 
 seq-reset:
-	tb/seq_reset.sh
+	tb/icarus.sh seq_reset unknown_outputs
 
 seq-flow:
 	flow/mix_seq_flow.sh

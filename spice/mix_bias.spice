@@ -26,6 +26,8 @@ XSU2 SUS EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * weak and long, so the kick lasts until the loop carries current
 XSU3 SU VGN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSU4 SU VGN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* precharge in power-down, so a short EN pulse low restarts the loop at once
+XSU5 SU EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * about 50 fF holds SU against the junction leakage of SU3 and SU4
 XCSU SU VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
@@ -63,7 +65,7 @@ XR2 X VSS VSS sky130_fd_pr__res_high_po w=0.35 l=70
 XMC2 Z A VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPZ Z Z VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.5 l=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XPO X Z VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.5 l=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XCA A VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCA A VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * tail replica
 * 5 um of the tail's 240 um at its L. It carries about 30 uA instead of 1.1 mA / 48,

@@ -17,7 +17,14 @@ xbuf_en EN VSS VSS VDDA VDDA en_logic sky130_fd_sc_hd__buf_2
 * The gate opens with EN and closes on READY, so no flop toggles in
 * power-down or once the bias has settled.
 xgate_enable READY en_logic VSS VSS VDDA VDDA gate_enable sky130_fd_sc_hd__and2b_1
-xgate CLK gate_enable VSS VSS VDDA VDDA gclk sky130_fd_sc_hd__dlclkp_1
+xgate clk_enabled gate_enable VSS VSS VDDA VDDA gclk sky130_fd_sc_hd__dlclkp_1
+
+* Stop the clock ahead of the gate in power-down
+* The clock-gate cell's own clock inverter draws about 0.4 uA at 32 MHz with its
+* gate closed. With EN low the AND holds its output low and only the CLK pin's
+* gate charge moves, which the clock source supplies. A runt from EN rising in a
+* high clock phase is stopped by the gate's latch, which still holds the old enable.
+xclock_enable CLK en_logic VSS VSS VDDA VDDA clk_enabled sky130_fd_sc_hd__and2_1
 
 * Sequencer
 * Keep one d_cosim instance of this library in a run, because a second one

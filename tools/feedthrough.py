@@ -2,7 +2,7 @@
 
 import math
 
-from figures import emit, parser, progress, quantity, run
+from figures import add_lo_window, emit, parser, progress, run
 from spectrum import Spectrum, base_frequency, products
 from wrdata import read
 
@@ -22,9 +22,7 @@ def main(argv=None):
     parse = parser("LO power at the RF pin.")
     parse.add_argument("file", help="wrdata transient")
     parse.add_argument("--node", default="rfin", help="RF pin column (default rfin)")
-    parse.add_argument("--f-lo", required=True, type=quantity, help="LO frequency, Hz")
-    parse.add_argument("--start", required=True, type=quantity, help="window start, s")
-    parse.add_argument("--stop", required=True, type=quantity, help="window stop, s")
+    add_lo_window(parse)
     options = parse.parse_args(argv)
 
     def measure():

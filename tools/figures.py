@@ -39,6 +39,13 @@ def parser(description):
     )
 
 
+def add_lo_window(parse):
+    """The LO frequency and the transient window, which every mixer measurement takes."""
+    parse.add_argument("--f-lo", required=True, type=quantity, help="LO frequency, Hz")
+    parse.add_argument("--start", required=True, type=quantity, help="window start, s")
+    parse.add_argument("--stop", required=True, type=quantity, help="window stop, s")
+
+
 def program():
     return os.path.splitext(os.path.basename(sys.argv[0]))[0]
 

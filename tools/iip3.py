@@ -2,7 +2,7 @@
 
 import math
 
-from figures import MeasureError, differential, emit, parser, progress, quantity, require_axis, run
+from figures import MeasureError, add_lo_window, differential, emit, parser, progress, quantity, require_axis, run
 from spectrum import Spectrum, base_frequency, products
 from wrdata import read
 
@@ -69,9 +69,7 @@ def main(argv=None):
     parse.add_argument("--neg", default="ifn", help="negative IF column (default ifn)")
     parse.add_argument("--f1", required=True, type=quantity, help="lower tone, Hz")
     parse.add_argument("--f2", required=True, type=quantity, help="upper tone, Hz")
-    parse.add_argument("--f-lo", required=True, type=quantity, help="LO frequency, Hz")
-    parse.add_argument("--start", required=True, type=quantity, help="window start, s")
-    parse.add_argument("--stop", required=True, type=quantity, help="window stop, s")
+    add_lo_window(parse)
     options = parse.parse_args(argv)
 
     def measure_file(path):

@@ -3,7 +3,7 @@
 import math
 import re
 
-from figures import MeasureError, emit, parser, progress, quantity, run
+from figures import MeasureError, add_lo_window, emit, parser, progress, quantity, run
 from gain import conversion_gain
 from wrdata import read, resolve
 
@@ -47,9 +47,7 @@ def main(argv=None):
     parse.add_argument("file", help="wrdata transient for the conversion gain")
     parse.add_argument("--log", default="run.log", help="ngspice log with rf_noise_factor, if_noise_v2hz and source_kt")
     parse.add_argument("--f-rf", required=True, type=quantity, help="RF frequency, Hz")
-    parse.add_argument("--f-lo", required=True, type=quantity, help="LO frequency, Hz")
-    parse.add_argument("--start", required=True, type=quantity, help="window start, s")
-    parse.add_argument("--stop", required=True, type=quantity, help="window stop, s")
+    add_lo_window(parse)
     options = parse.parse_args(argv)
 
     def measure():

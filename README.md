@@ -16,6 +16,22 @@ moomix is a 2.44 GHz double-balanced downconversion mixer for the low-IF receive
                  mix_seq: EN sync, FC release, READY, clock gate on CLK
 ```
 
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| RFIN | in | RF input, matched to 50 ohm, at 0 V DC through the input coil |
+| LOP, LON | in | LO, 400 mV peak per side from 50 ohm, AC-coupled to the quad gates |
+| IFP, IFN | out | differential IF at about 0.25 V DC, each loaded with 0.4 pF of next stage |
+| CLK | in | 32 MHz sequencer clock, 0 V to VDDA |
+| EN | in | enable, low for power-down |
+| READY | out | high once the bias has settled, 34 to 35 clocks after EN |
+| VDDA, VSS | supply | 1.5 V analog and logic supply, and ground |
+
+When EN rises the bias starts at once, with fast-charge switches (FC) closed across every bias filter resistor. The sequencer synchronises EN, opens the switches on the 11th clock edge (about 330 ns) and raises READY on the 35th (about 1.08 us), then stops its own clock. A kit AND gate and clock-gate cell hold the sequencer's clock still whenever EN is low or READY is high. When EN falls the macro returns to power-down at once, without the clock. Hold EN low while VDDA ramps up, because the wake-up timing is defined from an EN edge. With EN already high the bias still starts (within 5 us at slow_cold), and the sequencer runs its whole count before READY rises.
+
+The benches also probe the core nets TP, TN, SP, SN, GP, GN, VB1, VB2, VBP, VLOCM and FC, which the analog top brings out as test ports. The s11 and noise benches freeze the quad by driving DC currents into GP and GN.
+
 ## Results
 
 Every figure below is from the schematic, with estimated wire loads and the coils as lumped models, from `signoff run signoff/moomix.toml` on this tree (build/signoff/moomix/spec/table.md). The core has not been drawn, so nothing here comes from an extracted layout. The corners are tt (1.5 V, 25 C), slow_cold (ss, 1.42 V, -40 C, high R and C) and fast_hot (ff, 1.58 V, 85 C, low R and C).
@@ -27,15 +43,16 @@ Every figure below is from the schematic, with estimated wire loads and the coil
 | IIP3, -30 dBm tones (dBm) | at least -8 | 2.4 | 2.2 | 0.6 |
 | IF -3 dB bandwidth (MHz) | at least 60 | 230 | 190 | 304 |
 | Active power (mW) | at most 10 at tt | 8.0 | 6.5 | 11.1 |
-| Power-down current (uA) | at most 5 | 0.76 | 0.68 | 0.76 |
-| Gm bias error 1 us after EN (%) | at most 2 | 0.0002 | 0.005 | 0.00002 |
-| Quad bias error 1 us after EN (%) | at most 2 | 0.00005 | 0.0002 | 0.00002 |
-| Quad common-mode error 1 us after EN (%) | at most 2 | 0.002 | 0.00001 | 0.001 |
+| Power-down current (uA) | at most 5 | 0.37 | 0.31 | 0.34 |
+| Gm bias error 1 us after EN (%) | at most 2 | 0.0002 | 0.005 | 0.00003 |
+| Quad bias error 1 us after EN (%) | at most 2 | 0.0003 | 0.001 | 0.00006 |
+| Quad common-mode error 1 us after EN (%) | at most 2 | 0.007 | 0.0001 | 0.003 |
 | Gain after wake-up, whole circuit with sequencer (dB) | at least 6 | 12.1 | 12.0 | 12.4 |
-| Ringdown 10 ns after a kick (dB) | at most -20 | -70.9 | -69.7 | -72.2 |
+| Ringdown 10 ns after a kick (dB) | at most -20 | -70.9 | -68.9 | -72.2 |
+| Tail-current loop peaking (dB) | at most 1 | 0.0 | 0.0 | 0.0 |
 | DSB noise figure, estimate (dB) | stretch, at most 12 | 9.3 | 10.4 | 8.1 |
 
-The noise figure is an estimate from .noise with the quad frozen by DC currents into its gates, because ngspice has no periodic noise analysis. The IF offset and LO feedthrough come from 10 mismatch samples at tt: the offset spans -4.8 to 4.3 mV (sigma 2.8 mV) and the LO power at the RF pin spans -93.6 to -77.9 dBm. The power row runs at tt alone, so the active power at slow_cold and fast_hot comes from `signoff sim signoff/moomix.toml power --corner CORNER` on the same schematic. At fast_hot it exceeds 10 mW, because the Gm devices then carry 2.1 to 2.3 mA, and the specification bounds power at tt only. The sequencer's Icarus benches report no failure and no unknown output, and the stock OpenROAD flow routes it with no violation, with 16.9 ns of setup slack at the slow Liberty corner and 0.18 ns of hold slack at the fast one, both with a 5% derate.
+The noise figure is an estimate from .noise with the quad frozen by DC currents into its gates, because ngspice has no periodic noise analysis. The IF offset and LO feedthrough come from 10 mismatch samples at tt: the offset spans -4.8 to 4.5 mV and the LO power at the RF pin spans -93.5 to -77.9 dBm. The power row runs at tt alone, so the active power at slow_cold and fast_hot comes from `signoff sim signoff/moomix.toml power --corner CORNER` on the same schematic. At fast_hot it exceeds 10 mW, because the Gm devices then carry 2.1 to 2.3 mA, and the specification bounds power at tt only. The sequencer's Icarus benches report no failure and no unknown output, and the stock OpenROAD flow routes it with no violation, with 16.9 ns of setup slack at the slow Liberty corner and 0.18 ns of hold slack at the fast one, both with a 5% derate.
 
 What is not met or not built yet is listed in signoff/pending, and CI prints that list.
 
@@ -47,8 +64,6 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, V
 |---|---|
 | `make sim` | builds the sequencer library and runs each bench of the mixer at tt, printing its figures |
 | `make test` | runs the measurement tests with pytest, then `signoff run` on each configuration in signoff/, keeping each log in build/logs/ |
-
-EN must be low while VDDA ramps up for the wake-up timing to hold. With EN already high the bias still starts, more slowly at slow_cold, and the sequencer runs its whole count before READY rises.
 
 ## Layout of the repository
 
