@@ -2,7 +2,7 @@
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := gain s11 iip3 ifbw power ringdown noise startup pdown system
+BENCHES := oppoint gain s11 iip3 ifbw power ringdown noise bias_loop startup pdown system
 PYTHON  ?= python3
 
 .PHONY: all sim test pytest signoff clean

@@ -1,54 +1,64 @@
 moomix power-down current after a wake-up
-.param prf1=-200 frf1=2.44e9 flo=2.43e9 lo_amp=0.4 lo_start=1.3u clk_amp={vdd} en_rise=100n en_fall=1.3u
+.param prf1=-200 frf1=2.44e9 flo=2.43e9 lo_amp=0.4 lo_start=1.30013u clk_amp={vdd}
+.param en_rise=100n en_fall=1.3u en_rise2=2.2u en_fall2=3.4u en_rise3=4.2u en_fall3=4.6u clk_start=2.12u
 .include spice/moomix.spice
 .include spice/moomix_system.spice
 .include benches/system_rig.spice
 
-.control
-set wr_singlescale
-set wr_vecnames
-save v(vdda) i(vdd) v(en) v(fc) v(ready)
+* One run holds every sequence, because d_cosim keeps its state across a reset.
+* EN falls after a wake-up with the clock still stopped at 1.3 us, after READY
+* at 3.4 us, and in mid wake-up at 4.6 us. The clock-stopped wake-up comes first,
+* because EN falling with the clock stopped after clocked activity collapsed the
+* time step at the sequencer's output bridge. The LO starts as EN first falls,
+* because it plays no part in the wake-up and its edges would set the time step.
+* Its start is offset by 0.13 ns so that no LO edge falls on a clock or EN edge.
 
-* whole wake-up, EN falls once READY is high
-* The LO starts as EN falls, because it plays no part in the wake-up and its
-* edges would set the time step over the whole run.
-tran 20p 2.1u
-meas tran ready_time when v(ready)=0.7 rise=1
-if ready_time > 1.29u
-  echo "ERROR: READY did not rise before EN fell"
+.control
+save v(vdda) i(vdd) v(en) v(fc) v(ready)
+tran 20p 5.4u
+let supply = -i(vdd)
+
+* with no clock the switches stay closed and READY stays low
+meas tran fc_noclk find v(fc) at=1.25u
+meas tran ready_noclk find v(ready) at=1.25u
+if fc_noclk < 0.7
+  echo "ERROR: FC fell with no clock"
   quit 1
 end
-let supply = -i(vdd)
-meas tran i_after_ready avg supply from=1.8u to=2.05u
-let i_pd_ready_ua = i_after_ready*1e6
-echo "i_pd_ready_ua = $&i_pd_ready_ua"
-set ready_ua = $&i_pd_ready_ua
-
-* EN falls in mid wake-up
-alterparam en_fall=500n
-alterparam lo_start=500n
-reset
-tran 20p 1.3u
-let supply = -i(vdd)
-meas tran i_mid avg supply from=1.0u to=1.25u
-let i_pd_mid_ua = i_mid*1e6
-echo "i_pd_mid_ua = $&i_pd_mid_ua"
-set mid_ua = $&i_pd_mid_ua
-
-* whole wake-up with the clock stopped
-alterparam en_fall=1.3u
-alterparam lo_start=1.3u
-alterparam clk_amp=0
-reset
-tran 20p 2.1u
-let supply = -i(vdd)
+if ready_noclk > 0.7
+  echo "ERROR: READY rose with no clock"
+  quit 1
+end
 meas tran i_noclk avg supply from=1.8u to=2.05u
 let i_pd_noclk_ua = i_noclk*1e6
 echo "i_pd_noclk_ua = $&i_pd_noclk_ua"
 
-* carry the earlier runs over as variables, since each run has its own plot
-let i_pd_ready_ua = $ready_ua
-let i_pd_mid_ua = $mid_ua
+* whole wake-up, EN falls once READY is high
+meas tran ready_time when v(ready)=0.7 rise=1
+if ready_time > 3.39u
+  echo "ERROR: READY did not rise before EN fell"
+  quit 1
+end
+meas tran i_after_ready avg supply from=3.9u to=4.15u
+let i_pd_ready_ua = i_after_ready*1e6
+echo "i_pd_ready_ua = $&i_pd_ready_ua"
+
+* EN falls in mid wake-up, after the fast-charge release
+meas tran fc_mid find v(fc) at=4.59u
+meas tran ready_mid find v(ready) at=4.59u
+if fc_mid > 0.7
+  echo "ERROR: FC still high when EN fell in mid wake-up"
+  quit 1
+end
+if ready_mid > 0.7
+  echo "ERROR: READY high in mid wake-up"
+  quit 1
+end
+meas tran i_mid avg supply from=5.1u to=5.35u
+let i_pd_mid_ua = i_mid*1e6
+echo "i_pd_mid_ua = $&i_pd_mid_ua"
+
+* worst of the two sequences with the clock running
 let i_pd_ua = i_pd_ready_ua
 if i_pd_mid_ua > i_pd_ready_ua
   let i_pd_ua = i_pd_mid_ua

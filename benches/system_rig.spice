@@ -3,13 +3,17 @@
 * supply
 VDD VDDA 0 {vdd}
 
-* enable, sequenced by the deck through en_rise and en_fall
-VEN ENS 0 pulse(0 {vdd} {en_rise} 200p 200p {en_fall-en_rise} 1)
+* enable, three pulses set by the deck, 200 ps edges
+VEN ENS 0 pwl(0 0 {en_rise} 0 {en_rise+200p} {vdd} {en_fall} {vdd} {en_fall+200p} 0
++ {en_rise2} 0 {en_rise2+200p} {vdd} {en_fall2} {vdd} {en_fall2+200p} 0
++ {en_rise3} 0 {en_rise3+200p} {vdd} {en_fall3} {vdd} {en_fall3+200p} 0)
 REN ENS EN 50
 
-* 32 MHz clock behind 50 ohm, 100 ps edges
+* 32 MHz clock behind 50 ohm, 100 ps edges, started at clk_start
+* Start the clock only in its low half period, so no edge is cut short.
 .param clk_period=31.25n clk_edge=100p
-VCLK CLKS 0 pulse(0 {clk_amp} 0 {clk_edge} {clk_edge} {clk_period/2-clk_edge} {clk_period})
+VCLK CLKR 0 pulse(0 {clk_amp} 0 {clk_edge} {clk_edge} {clk_period/2-clk_edge} {clk_period})
+BCLK CLKS 0 v = time > clk_start ? v(CLKR) : 0
 RCLK CLKS CLK 50
 
 * RF source behind 50 ohm

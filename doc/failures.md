@@ -30,4 +30,13 @@ With EN tied high while VDDA ramped, the beta multiplier's start-up node was nev
 The local loop that forces Vgs across R2 for the tail current had only 0.2 pF at its dominant node, and its closed-loop response peaked by 4.4 dB at tt. A 2 pF capacitor removed the peaking but slowed the tails' start-up to a 2.2% error at 1 us at slow_cold. About 1 pF gives no peaking at any corner and a 0.001% error at 1 us.
 
 ## Clock-gate cell drawing current in power-down
-With EN low and CLK running, the clock-gate cell's own clock inverter drew about 0.4 uA more than with CLK stopped. A kit AND gate ahead of the clock gate now holds its input still while EN is low, and the difference fell to 0.03 uA at fast_hot.
+With EN low and CLK running, the clock-gate cell's own clock inverter drew about 0.4 uA more than with CLK stopped. A kit AND gate ahead of the clock gate now holds its input still while EN is low, and the difference fell below 0.001 uA at every corner.
+
+## Sequencer state carried across a reset in the power-down bench
+The first pdown deck ran its three sequences as three transients with `reset` between them. The d_cosim instance kept its state across the reset, so in the run with the clock stopped FC read low, which the sequencer cannot do without a clock. pdown now holds all three sequences in one transient (EN falls after READY, in mid wake-up, and after a wake-up with the clock stopped) and checks FC and READY in each.
+
+## Bench parameters overridden by the rig
+Defaults for the second and third EN pulses and the clock stop, written in the system rig after the deck's own values, replaced them, because ngspice keeps the last `.param` of a name. EN then never rose a second time. The rig now defines none of these, and every deck that includes it sets them.
+
+## Time step collapse at the sequencer's output bridge
+In the single-run pdown deck, EN falling with the clock stopped after a clocked wake-up, and once a clock edge that fell on an LO edge, stopped ngspice with "Timestep too small" at the dac bridge of the sequencer's outputs. The clock-stopped wake-up now comes first, before the clock starts, and the LO start is offset by 0.13 ns so that no LO edge falls on a clock or EN edge.
