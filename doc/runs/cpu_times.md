@@ -18,4 +18,4 @@ Each figure is the time from the start of a run's ngspice (or command) to the en
 | mismatch, each of 10 samples at tt | 41 to 50 | | |
 | flow (no corner) | 58 | | |
 
-The pdown bench was then made a single 5.4 us run, about the same length. The whole run took about 960 CPU seconds a corner, 2,900 for the three corners, 470 for the mismatch samples and about 60 for the logic, about 57 CPU minutes in all. The spec check took 427 s of wall time, set by pdown. On a 2-core machine the same work would take about 30 minutes. The oppoint bench was added after this run and takes a few seconds a corner.
+The pdown bench was later made a single 5.4 us run, which took 373 to 395 s a corner in runs of its own. The whole run took about 960 CPU seconds a corner, 2,900 for the three corners, 470 for the mismatch samples and about 60 for the logic, about 57 CPU minutes in all. The spec check took 427 s of wall time, set by pdown. On a 2-core machine the same work would take about 30 minutes. The oppoint bench was added after this run and takes a few seconds a corner.
