@@ -24,7 +24,7 @@ table gives the fix that the design carries and the bench or run that covers it.
        the gate's own clock inverter still while EN is low. The flops' leakage from
        the flow's power report is not added yet.
      - pdown, with the clock running and stopped, printing clock_delta_ua (below
-       0.001 uA at every corner).
+       0.001 uA at every corner on the schematic).
    * - R2
      - A power-down bench that starts from an operating point with EN low always finds
        the beta multiplier's zero-current state, so it cannot see a loop that keeps

@@ -50,6 +50,7 @@ Every figure below is from the schematic, with estimated wire loads and the coil
 | Gain after wake-up, whole circuit with sequencer (dB) | at least 6 | 12.1 | 12.0 | 12.4 |
 | Ringdown 10 ns after a kick (dB) | at most -20 | -70.9 | -68.9 | -72.2 |
 | Tail-current loop peaking (dB) | at most 1 | 0.0 | 0.0 | 0.0 |
+| Saturation margin of M1, M2, tails and switches, LO quiet (mV) | at least 0 | 109 | 39 | 137 |
 | DSB noise figure, estimate (dB) | stretch, at most 12 | 9.3 | 10.4 | 8.1 |
 
 The noise figure is an estimate from .noise with the quad frozen by DC currents into its gates, because ngspice has no periodic noise analysis. The IF offset and LO feedthrough come from 10 mismatch samples at tt: the offset spans -4.8 to 4.5 mV and the LO power at the RF pin spans -93.5 to -77.9 dBm. The power row runs at tt alone, so the active power at slow_cold and fast_hot comes from `signoff sim signoff/moomix.toml power --corner CORNER` on the same schematic. At fast_hot it exceeds 10 mW, because the Gm devices then carry 2.1 to 2.3 mA, and the specification bounds power at tt only. The sequencer's Icarus benches report no failure and no unknown output, and the stock OpenROAD flow routes it with no violation, with 16.9 ns of setup slack at the slow Liberty corner and 0.18 ns of hold slack at the fast one, both with a 5% derate.
