@@ -10,19 +10,7 @@ set wr_vecnames
 save v(rfin) v(ifp) v(ifn) v(vdda) v(tp)
 tran 2p 300n 0 2p
 
-* refuse the bias's zero-current state, in which this figure would still pass
-let gm_drop = v(vdda)[0] - v(tp)[0]
-let if_cm = (v(ifp)[0] + v(ifn)[0])/2
-echo "op_gm_drop_v = $&gm_drop"
-echo "op_if_cm_v = $&if_cm"
-if gm_drop < 0.005
-  echo "ERROR: Gm stage has no bias current"
-  quit 1
-end
-if if_cm < 0.1
-  echo "ERROR: quad tails have no bias current"
-  quit 1
-end
+source benches/bias_check.ctl
 
 * offset over 200 ns, whole LO periods
 let if_diff = v(ifp) - v(ifn)

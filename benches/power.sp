@@ -7,19 +7,7 @@ moomix active supply power with the LO running
 save v(vdda) i(vdd) v(ifp) v(ifn) v(sp) v(sn) v(tp)
 tran 2p 60n 0 2p
 
-* refuse the bias's zero-current state, in which this figure would still pass
-let gm_drop = v(vdda)[0] - v(tp)[0]
-let if_cm = (v(ifp)[0] + v(ifn)[0])/2
-echo "op_gm_drop_v = $&gm_drop"
-echo "op_if_cm_v = $&if_cm"
-if gm_drop < 0.005
-  echo "ERROR: Gm stage has no bias current"
-  quit 1
-end
-if if_cm < 0.1
-  echo "ERROR: quad tails have no bias current"
-  quit 1
-end
+source benches/bias_check.ctl
 
 * average over 50 ns, whole LO periods
 let supply_power = -v(vdda)*i(vdd)

@@ -11,19 +11,7 @@ IKLO LOP LON pulse(0 1m 32n 10p 10p 30p 1)
 save v(rfin) v(tp) v(tn) v(gp) v(gn) v(ifp) v(ifn) v(vdda)
 tran 2p 56n 0 2p
 
-* refuse the bias's zero-current state, in which this figure would still pass
-let gm_drop = v(vdda)[0] - v(tp)[0]
-let if_cm = (v(ifp)[0] + v(ifn)[0])/2
-echo "op_gm_drop_v = $&gm_drop"
-echo "op_if_cm_v = $&if_cm"
-if gm_drop < 0.005
-  echo "ERROR: Gm stage has no bias current"
-  quit 1
-end
-if if_cm < 0.1
-  echo "ERROR: quad tails have no bias current"
-  quit 1
-end
+source benches/bias_check.ctl
 
 * compare the swing just after each kick with the swing 10 ns later
 * The LO gates relax through 10 kOhm into about 1 pF, so their window is 20 ns later.
