@@ -113,11 +113,11 @@ def test_cli_prints_the_tone(tmp_path):
         "v(ifp)": 0.5 + 0.1 * np.cos(2 * np.pi * 20e6 * time),
         "v(ifn)": 0.5 - 0.1 * np.cos(2 * np.pi * 20e6 * time),
     })
-    result = run_tool("spectrum.py", path, "--signal", "ifp", "--minus", "ifn",
+    result = run_tool("tone.py", path, "--signal", "ifp", "--minus", "ifn",
                       "--freq", "20meg", "--start", "50n", "--stop", "150n")
     assert result.returncode == 0
     assert figures(result.stdout)["amplitude"] == pytest.approx(0.2, rel=1e-4)
 
-    result = run_tool("spectrum.py", path, "--signal", "ifp", "--freq", "20meg", "--start", "150n", "--stop", "300n")
+    result = run_tool("tone.py", path, "--signal", "ifp", "--freq", "20meg", "--start", "150n", "--stop", "300n")
     assert result.returncode == 1
     assert "outside the data" in result.stderr

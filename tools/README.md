@@ -29,7 +29,7 @@ Linear interpolation loses about (2 pi f dt)^2 / 12 of a tone's amplitude, so ca
 | s11.py | `python3 tools/s11.py s11_a.txt s11_b.txt` | `--node rfin`, and `--source NODE` or `--vs 1` | s11_db |
 | ifbw.py | `python3 tools/ifbw.py --table ifbw.txt` | `if_hz amplitude` | if_bw_mhz |
 | settle.py | `python3 tools/settle.py startup.txt --enable 100n --group gm_error_pct vgm1 vgm2` | any | one `LABEL_error_pct` per signal and one figure per group |
-| spectrum.py | `python3 tools/spectrum.py FILE --signal ifp --minus ifn --freq 2meg --start 100n --stop 600n` | any | amplitude, phase_deg, margin_db |
+| tone.py | `python3 tools/tone.py FILE --signal ifp --minus ifn --freq 2meg --start 100n --stop 600n` | any | amplitude, phase_deg, margin_db |
 | wrdata.py | `python3 tools/wrdata.py FILE...` | any | a summary line a file |
 
 Numbers take SPICE suffixes (`2.44g`, `100n`, `1meg`), so `m` means milli.
