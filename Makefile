@@ -2,14 +2,16 @@
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := oppoint gain s11 iip3 ifbw power ringdown noise bias_loop startup pdown system
+BENCHES := oppoint gain s11 iip3 ifbw power ringdown noise bias_startup bias_loop leakage startup pdown system
 PYTHON  ?= python3
 
 .PHONY: all sim test pytest signoff clean
 
-all: seq-lib
+all: seq-lib layout
 
 include make/logic.mk
+include make/layout.mk
+include make/crossings.mk
 
 # Run every bench of the mixer at the typical corner
 sim: all

@@ -30,8 +30,11 @@ if ready_noclk > 0.7
   quit 1
 end
 meas tran i_noclk avg supply from=1.8u to=2.05u
+meas tran q_noclk integ supply from=1.3u to=2.05u
 let i_pd_noclk_ua = i_noclk*1e6
+let q_pd_noclk_pc = q_noclk*1e12
 echo "i_pd_noclk_ua = $&i_pd_noclk_ua"
+echo "q_pd_noclk_pc = $&q_pd_noclk_pc"
 
 * whole wake-up, EN falls once READY is high
 meas tran ready_time when v(ready)=0.7 rise=1
@@ -40,8 +43,11 @@ if ready_time > 3.39u
   quit 1
 end
 meas tran i_after_ready avg supply from=3.9u to=4.15u
+meas tran q_after_ready integ supply from=3.4u to=4.15u
 let i_pd_ready_ua = i_after_ready*1e6
+let q_pd_ready_pc = q_after_ready*1e12
 echo "i_pd_ready_ua = $&i_pd_ready_ua"
+echo "q_pd_ready_pc = $&q_pd_ready_pc"
 
 * EN falls in mid wake-up, after the fast-charge release
 meas tran fc_mid find v(fc) at=4.59u
@@ -55,16 +61,20 @@ if ready_mid > 0.7
   quit 1
 end
 meas tran i_mid avg supply from=5.1u to=5.35u
+meas tran q_mid integ supply from=4.6u to=5.35u
 let i_pd_mid_ua = i_mid*1e6
+let q_pd_mid_pc = q_mid*1e12
 echo "i_pd_mid_ua = $&i_pd_mid_ua"
+echo "q_pd_mid_pc = $&q_pd_mid_pc"
 
-* worst of the two sequences with the clock running
-let i_pd_ua = i_pd_ready_ua
-if i_pd_mid_ua > i_pd_ready_ua
-  let i_pd_ua = i_pd_mid_ua
-end
+* worst of the three sequences
+* The charge is what the supply gives in the 0.75 us from EN falling to the end of
+* the averaging window, so it holds the clamps' step and most of the slow discharge.
+let i_pd_ua = max(i_pd_noclk_ua, max(i_pd_ready_ua, i_pd_mid_ua))
+let q_pd_pc = max(q_pd_noclk_pc, max(q_pd_ready_pc, q_pd_mid_pc))
 let clock_delta_ua = abs(i_pd_ready_ua - i_pd_noclk_ua)
 echo "clock_delta_ua = $&clock_delta_ua"
+echo "q_pd_pc = $&q_pd_pc"
 echo "i_pd_ua = $&i_pd_ua"
 .endc
 .end

@@ -1,9 +1,12 @@
 moomix bias start-up from power-down
-.param prf1=-200 frf1=2.44e9 flo=2.43e9 lo_amp=0 lo_start=0 clk_amp={vdd} en_rise=200n en_fall=10u
+.param prf1=-200 frf1=2.44e9 flo=1e6 lo_amp=0 lo_start=0 clk_amp={vdd} en_rise=200n en_fall=10u
 .param en_rise2=11u en_fall2=12u en_rise3=13u en_fall3=14u clk_start=0
 .include spice/moomix.spice
 .include spice/moomix_system.spice
 .include benches/system_rig.spice
+
+* The LO is quiet, and its idle frequency is 1 MHz only so that its edges do not
+* set the time step.
 
 .control
 set wr_singlescale

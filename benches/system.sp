@@ -1,9 +1,12 @@
 moomix whole circuit, wake-up and conversion
-.param prf1=-40 frf1=2.44e9 flo=2.43e9 lo_amp=0.4 lo_start=0 clk_amp={vdd} en_rise=100n en_fall=10u
+.param prf1=-40 frf1=2.44e9 flo=2.43e9 lo_amp=0.4 lo_start=1u clk_amp={vdd} en_rise=100n en_fall=10u
 .param en_rise2=11u en_fall2=12u en_rise3=13u en_fall3=14u clk_start=0
 .include spice/moomix.spice
 .include spice/moomix_system.spice
 .include benches/system_rig.spice
+
+* The LO plays no part in the wake-up, so it starts 200 ns ahead of the gain
+* window, which leaves the quad gates about ten time constants to settle.
 
 .control
 set wr_singlescale

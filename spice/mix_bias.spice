@@ -68,12 +68,12 @@ XPO X Z VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.5 l=0.25 ad=0.725 as=0.725 pd=5.58
 XCA A VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * tail replica
-* 5 um of the tail's 240 um at its L. It carries about 30 uA instead of 1.1 mA / 48,
+* 10 um of the tail's 480 um at its L. It carries about 30 uA instead of 1.1 mA / 48,
 * because the diode sits at 1.05 V of Vsd and the tails at 0.3 V.
 XMC3 VBPR A VSS VSS sky130_fd_pr__nfet_01v8 w=11.1 l=0.5 nf=2 ad=1.610 as=3.219 pd=6.13 ps=12.26
-XPBP VBPR VBPR VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPBP VBPR VBPR VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* tail gate filter, 35 kohm into 1 pF plus 0.7 pF of tail gates, about 60 ns
+* tail gate filter, 35 kohm into 1 pF plus 1.4 pF of tail gates, about 85 ns
 XRF3 VBPR VBP VSS sky130_fd_pr__res_high_po w=0.35 l=34
 XSF3 VBPR FC VBP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCF3 VBP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -81,11 +81,13 @@ XCF3 VBP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * quad common mode
 * PTR copies a tail and SWR one switch at the density of half a tail current. MC4
 * sinks about half of what PTR gives in saturation, so PTR sits just inside triode, and
-* RH adds about 0.2 V to set 0.3 V across the tails at tt. VLOCM then moves with the
-* switch threshold and the supply, and the tails keep at least 0.2 V at slow_cold.
-XPTR ST VBPR VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRH ST SR VSS sky130_fd_pr__res_high_po w=0.35 l=14
-XSWR VLOCM VLOCM SR VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* RH adds about 0.15 V to set 0.23 V across the tails at tt. VLOCM then moves with the
+* switch threshold and the supply. At slow_cold only about 0.35 V is left between the
+* supply and a switch's Vsg, and RH splits it so that the tails and MC4 each keep about
+* 65 mV over their saturation voltage, and at least 25 mV at every crossing.
+XPTR ST VBPR VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRH ST SR VSS sky130_fd_pr__res_high_po w=0.35 l=7
+XSWR VLOCM VLOCM SR VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMC4 VLOCM A VSS VSS sky130_fd_pr__nfet_01v8 w=6.7 l=0.5 nf=2 ad=0.972 as=1.943 pd=3.93 ps=7.86
 * 0.5 pF only, since a larger cap slows VLOCM through the high impedance of PTR
 XCLO VLOCM VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16

@@ -15,19 +15,21 @@ XSB2 VB2 FC G2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 * CG gate bypass
 XCB1 VB1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* RF coupling into the quad
-XCCP SP TP sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XCCN SN TN sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* RF coupling into the quad, two units each for the 30 um generator limit, as 32 x 32 within 0.5%
+XCCP1 SP TP sky130_fd_pr__cap_mim_m3_1 w=22.58 l=22.58
+XCCP2 SP TP sky130_fd_pr__cap_mim_m3_1 w=22.58 l=22.58
+XCCN1 SN TN sky130_fd_pr__cap_mim_m3_1 w=22.58 l=22.58
+XCCN2 SN TN sky130_fd_pr__cap_mim_m3_1 w=22.58 l=22.58
 
 * quad tails, long channel for output resistance
-XMTP SP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=240 l=0.25 nf=24 ad=34.8 as=36.25 pd=41.76 ps=43.5
-XMTN SN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=240 l=0.25 nf=24 ad=34.8 as=36.25 pd=41.76 ps=43.5
+XMTP SP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=480 l=0.25 nf=48 ad=69.6 as=71.05 pd=83.52 ps=85.26
+XMTN SN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=480 l=0.25 nf=48 ad=69.6 as=71.05 pd=83.52 ps=85.26
 
 * switching quad, separate instances for matching
-XM3 IFP GP SP VDDA sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=9.425 pd=15.48 ps=16.77
-XM4 IFN GN SP VDDA sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=9.425 pd=15.48 ps=16.77
-XM5 IFN GP SN VDDA sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=9.425 pd=15.48 ps=16.77
-XM6 IFP GN SN VDDA sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=9.425 pd=15.48 ps=16.77
+XM3 IFP GP SP VDDA sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.125 pd=30.96 ps=32.25
+XM4 IFN GN SP VDDA sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.125 pd=30.96 ps=32.25
+XM5 IFN GP SN VDDA sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.125 pd=30.96 ps=32.25
+XM6 IFP GN SN VDDA sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.125 pd=30.96 ps=32.25
 
 * LO coupling and gate bias
 XCLP GP LOP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -41,7 +43,9 @@ XSLN VLOCM FC GN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XRLA IFP VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.3
 XRLB IFN VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.3
 
-* IF filter
-XCFP IFP VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCFN IFN VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+* IF filter, two units each for the 30 um generator limit, as 38 x 38 within 0.5%
+XCFP1 IFP VSS sky130_fd_pr__cap_mim_m3_1 w=26.82 l=26.82
+XCFP2 IFP VSS sky130_fd_pr__cap_mim_m3_1 w=26.82 l=26.82
+XCFN1 IFN VSS sky130_fd_pr__cap_mim_m3_1 w=26.82 l=26.82
+XCFN2 IFN VSS sky130_fd_pr__cap_mim_m3_1 w=26.82 l=26.82
 .ends mix_core

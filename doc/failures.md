@@ -40,3 +40,9 @@ Defaults for the second and third EN pulses and the clock stop, written in the s
 
 ## Time step collapse at the sequencer's output bridge
 In the single-run pdown deck, EN falling with the clock stopped after a clocked wake-up, and once a clock edge that fell on an LO edge, stopped ngspice with "Timestep too small" at the dac bridge of the sequencer's outputs. The clock-stopped wake-up now comes first, before the clock starts, and the LO start is offset by 0.13 ns so that no LO edge falls on a clock or EN edge.
+
+## Quad common-mode sink in triode at slow_cold
+At slow_cold the quad gate bias VLOCM sat at 63 mV and MC4, which sinks the common-mode replica, was in triode (65 mV across it against 83 mV of saturation voltage). The tails kept only 38 mV over their saturation voltage. The cause is the supply less a switch's Vsg, about 0.28 V at slow_cold with 60 um switches, which had to hold both the tail's Vsd and MC4's. The tails are now 480 um and the switches 120 um, which lowers the tail's saturation voltage by about 45 mV and the switch's Vsg by about 60 mV. The replicas follow (PBP and PTR at 10 um, SWR at 3 um at the switches' current density), and RH is 7 squares, so that MC4 and the tails each keep about 65 mV at slow_cold and at least 26 mV at every crossing.
+
+## Supply current read from a leakage bench with a quiet LO
+The first static-leakage deck set the LO amplitude to zero but kept its 2.43 GHz pulse source, whose edges still set the time step, and a 2 us run took 110 s. The idle LO of that deck, and of the start-up deck, now runs at 1 MHz, and the leakage run takes 10 s.
