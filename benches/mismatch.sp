@@ -8,7 +8,7 @@ moomix IF offset and LO feedthrough, untrimmed
 set wr_singlescale
 set wr_vecnames
 save v(rfin) v(ifp) v(ifn) v(vdda) v(tp)
-tran 2p 300n 0 2p
+tran 4p 300n 0 4p
 
 source benches/bias_check.ctl
 

@@ -1,21 +1,24 @@
 moomix power-down current after a wake-up
-.param prf1=-200 frf1=2.44e9 flo=2.43e9 lo_amp=0.4 lo_start=1.30013u clk_amp={vdd}
+.param prf1=-200 frf1=2.44e9 flo=2.43e9 lo_amp=0.4 lo_start=1.3u clk_amp={vdd}
 .param en_rise=100n en_fall=1.3u en_rise2=2.2u en_fall2=3.4u en_rise3=4.2u en_fall3=4.6u clk_start=2.12u
 .include spice/moomix.spice
 .include spice/moomix_system.spice
 .include benches/system_rig.spice
 
+* LO bursts from each EN fall to the end of its averaging window, 1823 periods
+.param lo_cycles=1823 lo_start2=3.4u lo_start3=4.6u
+
 * One run holds every sequence, because d_cosim keeps its state across a reset.
 * EN falls after a wake-up with the clock still stopped at 1.3 us, after READY
 * at 3.4 us, and in mid wake-up at 4.6 us. The clock-stopped wake-up comes first,
 * because EN falling with the clock stopped after clocked activity collapsed the
-* time step at the sequencer's output bridge. The LO starts as EN first falls,
-* because it plays no part in the wake-up and its edges would set the time step.
-* Its start is offset by 0.13 ns so that no LO edge falls on a clock or EN edge.
+* time step at the sequencer's output bridge. The LO runs in a burst from each EN
+* fall to the end of its averaging window, because it plays no part in the wake-up
+* and its edges would set the time step. Each burst starts on its EN edge.
 
 .control
 save v(vdda) i(vdd) v(en) v(fc) v(ready)
-tran 20p 5.4u
+tran 100p 5.4u
 let supply = -i(vdd)
 
 * with no clock the switches stay closed and READY stays low

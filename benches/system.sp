@@ -12,7 +12,7 @@ moomix whole circuit, wake-up and conversion
 set wr_singlescale
 set wr_vecnames
 save v(rfin) v(ifp) v(ifn) v(en) v(fc) v(ready) v(vdda)
-tran 4p 1.32u 0 4p
+tran 10p 1.32u
 
 * state before enable, after two clock edges
 meas tran fc_at_enable find v(fc) at=95n
@@ -39,6 +39,8 @@ if ready_time > 1.2u
   echo "ERROR: READY later than the gain window"
   quit 1
 end
+* write on a uniform 10 ps grid, because ngspice can save two points at one breakpoint
+linearize v(rfin) v(ifp) v(ifn)
 wrdata system.dat v(rfin) v(ifp) v(ifn)
 .endc
 .end

@@ -1,7 +1,10 @@
 * moomix_system bench rig
 
-* supply
-VDD VDDA 0 {vdd}
+* supply behind 10 mOhm
+* The source resistance keeps the supply's branch current out of the capacitor
+* currents, which do not converge over the tiny steps between coincident edges.
+VDD VDDS 0 {vdd}
+RDD VDDS VDDA 10m
 
 * enable, three pulses set by the deck, 200 ps edges
 VEN ENS 0 pwl(0 0 {en_rise} 0 {en_rise+200p} {vdd} {en_fall} {vdd} {en_fall+200p} 0
@@ -22,9 +25,19 @@ VRF1 RFS1 0 dc 0 sin(0 {rf_amp1} {frf1})
 RSRC RFS1 RFIN 50
 
 * LO, differential square wave with 30 ps edges behind 50 ohm per side
-.param lo_period={1/flo} lo_edge=30p
-VLOP LOPS 0 pulse({-lo_amp} {lo_amp} {lo_start} {lo_edge} {lo_edge} {lo_period/2-lo_edge} {lo_period})
-VLON LONS 0 pulse({lo_amp} {-lo_amp} {lo_start} {lo_edge} {lo_edge} {lo_period/2-lo_edge} {lo_period})
+* It runs in up to three bursts of lo_cycles periods (0 for no end) from lo_start,
+* lo_start2 and lo_start3, and rests at -lo_amp on LOP and lo_amp on LON between
+* them. The defaults give one burst with no end. A deck that sets the burst
+* parameters must do so after including this file, because the last .param wins.
+.param lo_period={1/flo} lo_edge=30p lo_cycles=0 lo_start2=1 lo_start3=1
+VLOP LOPS LOP2 pulse(0 {2*lo_amp} {lo_start} {lo_edge} {lo_edge} {lo_period/2-lo_edge} {lo_period} {lo_cycles})
+VLOP2 LOP2 LOP3 pulse(0 {2*lo_amp} {lo_start2} {lo_edge} {lo_edge} {lo_period/2-lo_edge} {lo_period} {lo_cycles})
+VLOP3 LOP3 LOP4 pulse(0 {2*lo_amp} {lo_start3} {lo_edge} {lo_edge} {lo_period/2-lo_edge} {lo_period} {lo_cycles})
+VLOP4 LOP4 0 dc {-lo_amp}
+VLON LONS LON2 pulse(0 {-2*lo_amp} {lo_start} {lo_edge} {lo_edge} {lo_period/2-lo_edge} {lo_period} {lo_cycles})
+VLON2 LON2 LON3 pulse(0 {-2*lo_amp} {lo_start2} {lo_edge} {lo_edge} {lo_period/2-lo_edge} {lo_period} {lo_cycles})
+VLON3 LON3 LON4 pulse(0 {-2*lo_amp} {lo_start3} {lo_edge} {lo_edge} {lo_period/2-lo_edge} {lo_period} {lo_cycles})
+VLON4 LON4 0 dc {lo_amp}
 RLOP LOPS LOP 50
 RLON LONS LON 50
 

@@ -168,3 +168,98 @@ sizes that the reviewer had to guess where the plan gave none.
      - low
      - The LO starts as EN falls in each pdown run.
      - Bench times from a whole sign-off run, recorded with the project's runs.
+
+Review of the first cut
+-----------------------
+
+Cases U1 to U4 were seen in runs of the first cut. Cases V1 to V5 came from a reading
+of the plan for the drawn core and the model against the sign-off command's
+documentation. V4 concerns the real-number model, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1, V5
+     - pdown read 0.31 to 0.37 uA at every corner, almost the same at -40 C and
+       85 C. The figure is the slow discharge of the quad's sources through the
+       switches after EN falls, whose current times time stays near 0.18 pC for tens
+       of microseconds, so no window within CI's time is settled and a late window
+       would print a falling tail as leakage.
+     - medium
+     - The row's figure is the worst of the three pdown sequences, the one with the
+       clock stopped included. pdown also prints the charge drawn from the supply in
+       the 0.75 us after each EN fall. The leakage bench starts the analog top and
+       the sequencer's cells with EN low and prints the static current, and fails
+       unless two windows of a transient and the operating point agree. No
+       capacitance was added at SP or SN.
+     - pdown (i_pd_ua, q_pd_pc) and leakage (leakage_na) at every corner.
+   * - U2
+     - EN high at 100 ns, low at 600 ns and high again at 800 ns stopped the
+       co-simulation with "Timestep too small" at the sequencer's output bridge at
+       1.75 us, a clock edge and an LO edge at once, at slow_cold and fast_hot.
+     - high
+     - The cause is ngspice's breakpoint merge, which at a 4 ps step is finer than
+       double precision at microseconds, so coincident edges leave steps of
+       1e-22 s over which an ideal source on a gate does not converge. The
+       sequencer's output bridges reach their buffers through kit metal-1 wire
+       resistors, and the system rig's supply has 10 mOhm of source resistance. No
+       edge time was moved. benches/moomix_rig.spice keeps an ideal supply, because
+       its benches run no clock.
+     - reenable, with the rows reenable_gain and reenable_counts at every corner.
+   * - U3
+     - At slow_cold VLOCM sat at 63 mV, MC4 was in triode and the tails kept 38 mV
+       over saturation. At the crossing of slow transistors with low resistors the
+       tails fell 10 mV into triode.
+     - high
+     - Tails of 480 um and switches of 120 um, with the replicas resized and RH at 7
+       squares. MC4 and the tails now keep about 65 mV at slow_cold, and at least
+       26 mV at every crossing.
+     - oppoint with the rows saturation_margin and bias_margin at every corner, the
+       same rows with 10 mismatch samples at slow_cold, and the crossings run.
+   * - U4
+     - tools/figures.py and tools/spectrum.py imported each other.
+     - low
+     - The single-tone command line moved to tools/tone.py, and spectrum.py imports
+       nothing of the project's.
+     - The tests of tools/.
+   * - V1
+     - s11 and oppoint read core devices by name, which the flat, renumbered
+       extraction does not keep.
+     - high
+     - Both benches read bench-side copies of M1, M2, the tails and the switches,
+       whose terminals follow the core's labelled nets through unity-gain sources.
+       oppoint fails unless the copies agree with the coil currents and with the
+       tails' sums within 20%.
+     - oppoint and s11 on the schematic and on the extraction. At slow_cold both give
+       a worst core margin of 65.1 mV, the copies agree with the coil currents within
+       0.01%, and s11 finds one switch of each pair carrying all of its tail.
+   * - V2
+     - Magic extracts one device per finger, and every run slowed about 3 to 6
+       times.
+     - high
+     - The core's extraction is simulated with its parallel fingers merged into
+       multi-finger devices (tools/merge_fingers.py), every parasitic capacitor kept,
+       which made the gain bench 3.5 times faster. pdown runs its LO only from each EN
+       fall to the end of its window, and the system, ifbw and mismatch benches take
+       a longer time step where the figure allows it. No row or corner was dropped.
+     - The bench times in the project's recorded runs.
+   * - V3
+     - A layout fault that patches the script changes nothing unless the copy
+       rebuilds, and a strap doubled at both ends can be dropped without a change of
+       connectivity.
+     - medium
+     - The fault's build step reruns make layout in the copy with relative paths,
+       and the patch drops row A's GP strap, the only connection of 24 fingers.
+     - signoff/mix_core.toml, whose lvs fails on the fault.
+   * - V4
+     - A model inside the sequencer bench, which has no corner, could only run on
+       typed-in constants.
+     - medium
+     - Not built yet, with the model.
+     - signoff/pending (model).

@@ -31,7 +31,15 @@ xclock_enable CLK en_logic VSS VSS VDDA VDDA clk_enabled sky130_fd_sc_hd__and2_1
 * crashed ngspice. The vectors run MSB first: {en, clk} in, {ready, fc} out.
 aseq_in [en_logic gclk] [en_digital gclk_digital] seq_adc
 aseq [en_digital gclk_digital] [ready_digital fc_digital] seq_cosim
-aseq_out [ready_digital fc_digital] [ready_seq fc_seq] seq_dac
+aseq_out [ready_digital fc_digital] [ready_drive fc_drive] seq_dac
+
+* Route the sequencer outputs to their buffers
+* Keep these wire resistors. With the bridge's ideal source straight on a gate,
+* its branch current is all capacitor current, which cannot converge over the
+* steps of a few 1e-22 s that ngspice takes between two edges meant to coincide
+* (a clock and an LO edge), and the run stops with "Timestep too small".
+rwire_ready ready_drive ready_seq sky130_fd_pr__res_generic_m1 w=0.14 l=2
+rwire_fc fc_drive fc_seq sky130_fd_pr__res_generic_m1 w=0.14 l=2
 
 * Buffer the sequencer outputs
 xbuf_fc fc_seq VSS VSS VDDA VDDA FC sky130_fd_sc_hd__buf_2

@@ -59,21 +59,32 @@ What is not met or not built yet is listed in signoff/pending, and CI prints tha
 
 ## Using it
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, netgen, KLayout with its Python module under `$PYTHON_EXE`, the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the sequencer library and runs each bench of the mixer at tt, printing its figures |
+| `make all` | builds the sequencer library, draws the core with layout/mix_core.tcl and extracts it |
+| `make sim` | runs each bench of the mixer at tt, printing its figures |
 | `make test` | runs the measurement tests with pytest, then `signoff run` on each configuration in signoff/, keeping each log in build/logs/ |
+| `make crossings` | runs the shortest benches at the four crossings of the supply, temperature and passives ranges, outside CI (doc/runs/crossings.md) |
+| `make layout-png` | renders doc/mix_core_layout.png from the built GDS |
+
+## The drawn core
+
+mix_core (the Gm stage, the quad with its tails, the coupling and LO capacitors, the gate resistors and the IF loads) is drawn by layout/mix_core.tcl, which places the kit's device generators in Magic and wires them with straight metal. The quad is a common-centroid array of two rows with end dummies, the tails are interleaved in two rows, M1 and M2 sit side by side, and the load resistors and filter capacitors are mirrored. signoff/mix_core.toml checks it for DRC in KLayout and Magic, matches it in netgen, and simulates one row of its own on the extraction. A planted fault there drops a quad gate strap from the script and must fail LVS.
+
+Magic extracts one transistor per finger, which made every bench of the mixer about 3.5 times slower. `make layout` therefore also writes build/layout/mix_core.merged.spice, in which tools/merge_fingers.py joins the parallel fingers of each device into one multi-finger device and sums their junction areas and perimeters, keeping every parasitic capacitor. signoff matches that netlist against the schematic before it uses it. At tt the gain read 11.66 dB on the merged netlist against 11.72 dB on the per-finger one, for the same bench on an earlier cut of the core.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | mix_core, mix_bias, the moomix top with coils and wire loads, and moomix_system with the sequencer |
-| benches/ | plain ngspice decks, one a figure, and the two bench rigs they include |
+| spice/ | mix_core, mix_bias, the moomix top with coils and route loads, and moomix_system with the sequencer |
+| layout/ | the core's Magic script |
+| crossings/ | the crossings configuration, outside CI |
+| benches/ | plain ngspice decks, the two bench rigs they include, and the bench-side copies of the core's devices |
 | rtl/, tb/, flow/, make/ | sequencer, its Icarus benches, its OpenROAD flow, and its make rules |
 | tools/ | measurement scripts that the benches run after ngspice |
-| tests/ | tests of tools/ and the small decks and data they use |
-| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | tests of tools/, the small decks and data they use, and the planted faults |
+| signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | design review table, design failures and recorded runs |

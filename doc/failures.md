@@ -46,3 +46,21 @@ At slow_cold the quad gate bias VLOCM sat at 63 mV and MC4, which sinks the comm
 
 ## Supply current read from a leakage bench with a quiet LO
 The first static-leakage deck set the LO amplitude to zero but kept its 2.43 GHz pulse source, whose edges still set the time step, and a 2 us run took 110 s. The idle LO of that deck, and of the start-up deck, now runs at 1 MHz, and the leakage run takes 10 s.
+
+## Layout shorts and opens in the first drawn core
+The first runs of layout/mix_core.tcl shorted RFIN to VSS, because two mirrored wires were given a negative x and ran across the whole core. One IFP filter unit floated, because a metal4 wire stopped 0.04 um short of its via pad, and the tails' SP and SN bars had no via2 to their trunks. DRC also found gate pads under the metal1 minimum area, 0.04 um metal2 gaps and a metal4 notch at the coupling-cap join. Each was mended in the script, and the core now passes DRC in KLayout and Magic and matches in netgen.
+
+## Drawn core overlapping after the resize
+When the tails and the quad doubled their fingers, the script's lanes for the trunks, gate straps and FC were still fixed coordinates, so the longer rows ran over them, SP shorted to other ports and DRC reported hundreds of errors. The lanes are now worked out from the row widths, which follow the finger counts.
+
+## Extracted core too slow to simulate
+With one device per finger from Magic, the gain bench took 251 s against 72 s for the same netlist with its fingers merged, and pdown did not finish within 30 minutes at tt. The mixer now simulates the merged extraction, the LO of pdown runs only from each EN fall to the end of its averaging window, and the system bench takes a 10 ps time step. pdown then took 443 s and system 213 s at tt, while other runs shared the machine.
+
+## Repeated time point in the system data
+With the LO started at 1 us, which is also a clock edge, ngspice saved two points at the same time and tools/gain.py refused the file. The system deck now writes its data on a uniform grid with linearize.
+
+## Time step collapse at coincident clock and LO edges
+The whole circuit with EN re-enabled in mid wake-up stopped with "Timestep too small" at 1.75 us at slow_cold and fast_hot, where a clock edge and an LO edge fall together. It did so without the bridges or d_cosim too, and did not with the LO off. This ngspice, built with XSPICE, merges breakpoints only within 1e-10 of the maximum step (4e-22 s at 4 ps), which is below double precision at microseconds, so edges meant to coincide stay a few 1e-22 s apart. Over such steps the branch current of an ideal source on a gate (the dac bridge outputs, the bench supply) does not converge. The bridge outputs now reach their buffers through kit metal-1 wire resistors, and the system rig's supply has 10 mOhm of source resistance. The reenable bench keeps a clock edge on an LO edge at a 4 ps step, so the case stays covered.
+
+## IM3 product lost in the settling of the tail-gate filter
+After the tails were widened, the iip3 bench printed no figure at tt, fast_hot and the crossing ff_hot_low, because the 40 MHz IM3 product read 17 to 20 dB above the floor against the 21 dB that the measurement needs. A tighter reltol did not move the floor. The floor was the spectral leakage of a slow drift, falling as 1/f from -87 dBV at 15 MHz, because the tail-gate filter (35 kOhm into 2.4 pF, about 85 ns) was still settling in the 100 to 300 ns window. The window is now 200 to 400 ns, and the products clear the floor by 21 to 34 dB.

@@ -1,21 +1,24 @@
 # Bench times
 
-Each figure is the time from the start of a run's ngspice (or command) to the end of its post script, read from the file times of the run folders of one whole `signoff run signoff/moomix.toml` on the 8-core development machine, on the schematic. Every ngspice run uses one thread, and the eight cores were all busy, so the times approximate the CPU time of each run.
+Each figure is the time from the start of a run's ngspice (or command) to the end of its post script, read from the file times of the run folders of one whole `signoff run signoff/moomix.toml` on the 8-core development machine. The core was simulated as its drawn layout's extraction with merged fingers, and the bias, the top and the sequencer's cells as schematics. Every ngspice run uses one thread, and the eight cores were busy for most of the run, so the times approximate the CPU time of each run.
 
 | Bench | tt (s) | slow_cold (s) | fast_hot (s) |
 |---|---|---|---|
-| gain | 54 | 51 | 56 |
-| s11 | 24 | 29 | 25 |
-| iip3 | 58 | 56 | 64 |
-| ifbw | 159 | 155 | 153 |
-| power | 9 | | |
-| ringdown | 6 | 8 | 7 |
-| noise | 22 | 19 | 19 |
-| bias_loop | 2 | 1 | 1 |
-| startup | 88 | 81 | 79 |
-| pdown | 308 | 307 | 305 |
-| system | 209 | 216 | 206 |
-| mismatch, each of 10 samples at tt | 41 to 50 | | |
-| flow (no corner) | 58 | | |
+| oppoint | 1 | 1 | 1 |
+| oppoint, each of 10 mismatch samples at slow_cold | 1 to 3 | | |
+| gain | 157 | 162 | 156 |
+| s11 | 100 | 102 | 103 |
+| iip3 | 187 | 174 | 165 |
+| ifbw | 511 | 504 | 531 |
+| power | 26 | | |
+| ringdown | 18 | 28 | 21 |
+| noise | 70 | 68 | 55 |
+| bias_loop | 4 | 6 | 4 |
+| startup | 93 | 97 | 102 |
+| pdown | 843 | 788 | 808 |
+| system | 437 | 427 | 349 |
+| reenable | 528 | 529 | 564 |
+| mismatch, each of 10 samples at tt | 114 to 147 | | |
+| flow (no corner) | 186 | | |
 
-The pdown bench was later made a single 5.4 us run, which took 373 to 395 s a corner in runs of its own. The whole run took about 960 CPU seconds a corner, 2,900 for the three corners, 470 for the mismatch samples and about 60 for the logic, about 57 CPU minutes in all. The spec check took 427 s of wall time, set by pdown. On a 2-core machine the same work would take about 30 minutes. The oppoint bench was added after this run and takes a few seconds a corner.
+The spec check took 1,621 s of wall time and about 128 CPU minutes. After this run, three benches were changed to shorten CI. ifbw and mismatch now take a 4 ps time step instead of 2 ps, which halved ifbw to 125 s at slow_cold in a run of its own (176.67 MHz against 176.73 MHz). The iip3 window moved from 100 to 300 ns to 200 to 400 ns, which lengthens that run by a third, because the tail-gate filter was still settling in the earlier window. pdown's LO bursts now start exactly on the EN edges, with no change of run time (398 to 409 s in runs of their own). On a 2-core machine the whole check would take about 65 minutes, within CI's limit but over the 30-minute aim.
