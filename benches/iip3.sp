@@ -6,7 +6,7 @@ moomix two-tone IIP3
 
 .control
 save v(rfin) v(ifp) v(ifn)
-tran 2p 400n 0 2p
+tran 2p 500n 0 2p
 set wr_singlescale
 set wr_vecnames
 wrdata iip3.dat v(rfin) v(ifp) v(ifn)

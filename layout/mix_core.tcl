@@ -173,20 +173,19 @@ proc cap {side size y_low} {
 set y_low 0
 set cb1_y [cap -1 $cb1_size $y_low]
 set y_low [expr {$y_low + $cb1_size + 0.4 + $cap_gap}]
-set cc_y {}
-foreach unit {1 2} {
-    foreach side {-1 1} {set y [cap $side $cc_size $y_low]}
-    lappend cc_y $y
-    set y_low [expr {$y_low + $cc_size + 0.4 + $cap_gap}]
+proc cap_rows {size units} {
+    global y_low cap_gap
+    set rows {}
+    for {set unit 0} {$unit < $units} {incr unit} {
+        foreach side {-1 1} {set y [cap $side $size $y_low]}
+        lappend rows $y
+        set y_low [expr {$y_low + $size + 0.4 + $cap_gap}]
+    }
+    return $rows
 }
-foreach side {-1 1} {set lo_cap_y [cap $side $lo_cap_size $y_low]}
-set y_low [expr {$y_low + $lo_cap_size + 0.4 + $cap_gap}]
-set filter_y {}
-foreach unit {1 2} {
-    foreach side {-1 1} {set y [cap $side $filter_size $y_low]}
-    lappend filter_y $y
-    set y_low [expr {$y_low + $filter_size + 0.4 + $cap_gap}]
-}
+set cc_y [cap_rows $cc_size 2]
+set lo_cap_y [lindex [cap_rows $lo_cap_size 1] 0]
+set filter_y [cap_rows $filter_size 2]
 set core_top [expr {$y_low - $cap_gap}]
 set cb_y [expr {$cb_size / 2.0 + 0.2}]
 place sky130_fd_pr__cap_mim_m3_1 [list w $cb_size l $cb_size] 0 $cb_y

@@ -34,26 +34,41 @@ The benches also probe the core nets TP, TN, SP, SN, GP, GN, VB1, VB2, VBP, VLOC
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads and the coils as lumped models, from `signoff run signoff/moomix.toml` on this tree (build/signoff/moomix/spec/table.md). The core has not been drawn, so nothing here comes from an extracted layout. The corners are tt (1.5 V, 25 C), slow_cold (ss, 1.42 V, -40 C, high R and C) and fast_hot (ff, 1.58 V, 85 C, low R and C).
+The figures below come from one whole `signoff run signoff/moomix.toml` on the development machine, with the core simulated as its drawn layout's extraction (fingers merged, every parasitic capacitor kept) and the bias, the top, the coils and the sequencer's cells as schematics. signoff labels such figures "on the schematic", because mix_bias has no layout. The IIP3 and power-down rows come from runs of their own benches after two bench changes that followed the whole run (`signoff sim signoff/moomix.toml iip3 --corner CORNER` and `... pdown --corner CORNER`), and the bench times from the whole run are in doc/runs/cpu_times.md. The corners are tt (1.5 V, 25 C), slow_cold (ss, 1.42 V, -40 C, high R and C) and fast_hot (ff, 1.58 V, 85 C, low R and C).
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Conversion gain, 2 MHz IF (dB) | at least 6 | 12.1 | 12.0 | 12.4 |
-| S11, 2.400 to 2.4835 GHz (dB) | at most -8 | -29.8 | -22.8 | -22.1 |
-| IIP3, -30 dBm tones (dBm) | at least -8 | 2.4 | 2.2 | 0.6 |
-| IF -3 dB bandwidth (MHz) | at least 60 | 230 | 190 | 304 |
-| Active power (mW) | at most 10 at tt | 8.0 | 6.5 | 11.1 |
-| Power-down current (uA) | at most 5 | 0.37 | 0.31 | 0.34 |
-| Gm bias error 1 us after EN (%) | at most 2 | 0.0002 | 0.005 | 0.00003 |
-| Quad bias error 1 us after EN (%) | at most 2 | 0.0003 | 0.001 | 0.00006 |
-| Quad common-mode error 1 us after EN (%) | at most 2 | 0.007 | 0.0001 | 0.003 |
-| Gain after wake-up, whole circuit with sequencer (dB) | at least 6 | 12.1 | 12.0 | 12.4 |
-| Ringdown 10 ns after a kick (dB) | at most -20 | -70.9 | -68.9 | -72.2 |
+| Conversion gain, 2 MHz IF (dB) | at least 6 | 11.6 | 11.5 | 12.1 |
+| S11, 2.400 to 2.4835 GHz (dB) | at most -8 | -34.4 | -24.0 | -20.3 |
+| IIP3, -30 dBm tones (dBm) | at least -8 | 3.4 | 5.2 | 1.3 |
+| IF -3 dB bandwidth (MHz) | at least 60 | 212 | 177 | 276 |
+| Active power (mW) | at most 10 at tt | 8.2 | | |
+| Power-down current 0.5 us after EN falls (uA) | at most 5 | 0.46 | 0.43 | 0.43 |
+| Gm bias error 1 us after EN (%) | at most 2 | 0.0003 | 0.008 | 0.0001 |
+| Quad bias error 1 us after EN (%) | at most 2 | 0.022 | 0.19 | 0.010 |
+| Quad common-mode error 1 us after EN (%) | at most 2 | 0.004 | 0.008 | 0.002 |
+| Gain after wake-up, whole circuit with sequencer (dB) | at least 6 | 11.6 | 11.5 | 12.1 |
+| Gain after EN re-enabled in mid wake-up (dB) | at least 6 | 11.6 | 11.5 | 12.1 |
+| FC and READY counts after re-enable, error (clocks) | at most 0 | 0 | 0 | 0 |
+| Ringdown 10 ns after a kick (dB) | at most -20 | -74.7 | -74.9 | -74.0 |
 | Tail-current loop peaking (dB) | at most 1 | 0.0 | 0.0 | 0.0 |
-| Saturation margin of M1, M2, tails and switches, LO quiet (mV) | at least 0 | 109 | 39 | 137 |
-| DSB noise figure, estimate (dB) | stretch, at most 12 | 9.3 | 10.4 | 8.1 |
+| Saturation margin of M1, M2, tails and switches, LO quiet (mV) | at least 0 | 81 | 65 | 124 |
+| Saturation margin of the bias devices, LO quiet (mV) | at least 0 | 239 | 67 | 357 |
+| DSB noise figure, estimate (dB) | stretch, at most 12 | 9.5 | 10.9 | 8.2 |
 
-The noise figure is an estimate from .noise with the quad frozen by DC currents into its gates, because ngspice has no periodic noise analysis. The IF offset and LO feedthrough come from 10 mismatch samples at tt: the offset spans -4.8 to 4.5 mV and the LO power at the RF pin spans -93.5 to -77.9 dBm. The power row runs at tt alone, so the active power at slow_cold and fast_hot comes from `signoff sim signoff/moomix.toml power --corner CORNER` on the same schematic. At fast_hot it exceeds 10 mW, because the Gm devices then carry 2.1 to 2.3 mA, and the specification bounds power at tt only. The sequencer's Icarus benches report no failure and no unknown output, and the stock OpenROAD flow routes it with no violation, with 16.9 ns of setup slack at the slow Liberty corner and 0.18 ns of hold slack at the fast one, both with a 5% derate.
+With 10 mismatch samples at slow_cold the core's saturation margin spans 37 to 83 mV and the bias devices' 25 to 114 mV. The noise figure is an estimate from .noise with the quad frozen by DC currents into its gates, because ngspice has no periodic noise analysis. The IF offset and LO feedthrough come from 10 mismatch samples at tt on the extracted core: the offset spans -7.8 to 1.4 mV and the LO power at the RF pin spans -83.7 to -74.4 dBm. The sequencer's Icarus benches report no failure and no unknown output, and the stock OpenROAD flow routes it with no violation, with 16.9 ns of setup slack at the slow Liberty corner and 0.18 ns of hold slack at the fast one, both with a 5% derate. signoff/mix_core.toml passes DRC and LVS on the drawn core, whose area is 18,598 um2, and its own input-match row reads -27.3 dB or better.
+
+### Power-down
+
+Three figures describe power-down, each with EN low and the clock running where it says so.
+
+| Figure | Condition | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Supply current (uA) | averaged over 8 clock periods from 0.5 us after EN falls, worst of three sequences, LO and clock running | 0.46 | 0.43 | 0.43 |
+| Charge of one power-down (pC) | drawn from the supply in the 0.75 us after EN falls, worst of the three sequences | 14.9 | 15.7 | 16.2 |
+| Static leakage (nA) | EN low from power-up, clock and LO stopped, after the discharge has ended | 0.24 | 0.08 | 13.2 |
+
+The first figure is not settled leakage. It is the tail of a slow discharge of the quad's sources through the switches, which falls for tens of microseconds, and it is the specification's row. The charge is what a duty-cycled radio must budget for each power-down, most of it the clamps pulling the bias filters to their rails. None of the three includes the sequencer flops, which draw nothing in d_cosim. The power-down current and charge come from `signoff sim signoff/moomix.toml pdown --corner CORNER` (tt from the whole run), and the static leakage from `signoff sim signoff/moomix.toml leakage --corner CORNER`.
 
 What is not met or not built yet is listed in signoff/pending, and CI prints that list.
 

@@ -21,4 +21,8 @@ Each figure is the time from the start of a run's ngspice (or command) to the en
 | mismatch, each of 10 samples at tt | 114 to 147 | | |
 | flow (no corner) | 186 | | |
 
-The spec check took 1,621 s of wall time and about 128 CPU minutes. After this run, three benches were changed to shorten CI. ifbw and mismatch now take a 4 ps time step instead of 2 ps, which halved ifbw to 125 s at slow_cold in a run of its own (176.67 MHz against 176.73 MHz). The iip3 window moved from 100 to 300 ns to 200 to 400 ns, which lengthens that run by a third, because the tail-gate filter was still settling in the earlier window. pdown's LO bursts now start exactly on the EN edges, with no change of run time (398 to 409 s in runs of their own). On a 2-core machine the whole check would take about 65 minutes, within CI's limit but over the 30-minute aim.
+The spec check took 1,621 s of wall time and about 128 CPU minutes. After this run, three benches were changed to shorten CI. ifbw and mismatch now take a 4 ps time step instead of 2 ps, which halved ifbw to 125 s at slow_cold in a run of its own (176.67 MHz against 176.73 MHz). The iip3 window moved from 100 to 300 ns to 300 to 500 ns, because the tail-gate filter was still settling in the earlier window, and that run now takes 144 to 159 s in runs of its own. pdown's LO bursts now start exactly on the EN edges, with no change of run time (398 to 409 s in runs of their own). On a 2-core machine the whole check would take about 65 minutes, within CI's limit but over the 30-minute aim.
+
+## First extraction
+
+Right after the first cut of the core was drawn (240 um tails and 60 um switches, 164 extracted devices), one gain run and one pdown run at tt were timed on Magic's extraction with one device per finger, through a scratch copy of signoff/moomix.toml. The gain run took 330 s against about 54 s on the schematic, and the pdown run (then with the LO running from the first EN fall to the end) did not finish within signoff's 30 minutes. The same gain deck, run directly in ngspice on the per-finger netlist and on the same netlist with its fingers merged, took 251 s and 72 s and read 11.72 dB and 11.66 dB. The mixer's benches have simulated the merged extraction since.
