@@ -29,13 +29,13 @@ and crossings/run_bench.sh prints its figures and row verdicts as it ends. A run
 
 This run is of the design with the resized tails and switches (commit 43dc668 and the bench changes after it), with `make crossings` from the project root on the development machine. The core is simulated as its drawn layout's extraction with merged fingers (build/layout/mix_core.merged.spice), and the bias, the top and the sequencer's cells as schematics, so every figure below comes from the extracted core. The sequencer rig in the working tree already carried the series resistors at the co-simulation's output bridges.
 
-31 of the 32 runs passed. The iip3 run at ff_hot_low printed no figure, because its 40 MHz IM3 product was only 18.5 dB above the numerical floor, and the measurement refuses a product within 20 dB of the floor. Its 10 MHz side read -88.45 dBV against a -29.20 dBV fundamental, which gives -0.4 dBm for that side by the formula of tools/iip3.py, worked out from the post log and not printed by the tool. The run stays a listed miss of the measurement, not of the design.
+31 of the 32 runs passed. The iip3 run at ff_hot_low printed no figure, because its 40 MHz IM3 product was only 18.5 dB above the floor, and the measurement refuses a product within 20 dB of the floor. The floor was the leakage of the tail-gate filter still settling in the 100 to 300 ns window, and the bench now measures from 300 to 500 ns. The iip3 run at ff_hot_low was repeated with that window (`crossings/run_bench.sh crossings/crossings.toml ff_hot_low iip3 build/crossings/ff_hot_low/iip3`) and passed with 1.84 dBm. The IIP3 figures of the other three crossings in the table are from the earlier window.
 
 | Figure | Bench | Limit | ss_cold_high | ff_hot_low | ss_cold_rlow | ff_hot_rhigh |
 |---|---|---|---|---|---|---|
 | Conversion gain, 2 MHz IF (dB) | gain | at least 6 | 12.39 | 11.29 | 11.22 | 12.35 |
 | S11, 2.400 to 2.4835 GHz (dB) | s11 | at most -8 | -31.0 | -25.5 | -29.5 | -34.8 |
-| IIP3, -30 dBm tones (dBm) | iip3 | at least -8 | -0.30 | not measured, see above | 2.62 | -3.35 |
+| IIP3, -30 dBm tones (dBm) | iip3 | at least -8 | -0.30 | 1.84, later window | 2.62 | -3.35 |
 | Active power (mW) | power | at most 10, at tt only | 7.88 | 9.43 | 9.13 | 8.14 |
 | Gm bias error 1 us after EN (%) | startup | at most 2 | 0.0027 | 0.00004 | 0.00006 | 0.0066 |
 | Quad bias error 1 us after EN (%) | startup | at most 2 | 0.094 | 0.0051 | 0.0001 | 0.61 |

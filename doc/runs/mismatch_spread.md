@@ -2,9 +2,43 @@
 
 The conversion gain and the IIP3 of moomix depend on how well the two phases of the Gm stage and the four switches of the quad match. CI judges both at tt, slow_cold and fast_hot without mismatch, so their spread at tt was measured once, outside CI, with 10 fixed-seed mismatch samples each.
 
+## On the drawn core
+
+These runs are of commit 34cd866, with the core simulated as its drawn layout's extraction with merged fingers and the bias as its schematic, and with the iip3 window at 300 to 500 ns. Each sample draws the kit's mismatch for every device, the extracted core's included, with the seeds 1 to 10.
+
+```
+signoff sim -j 3 signoff/moomix.toml gain --corner tt --samples 10 --out build/me/mc_gain
+signoff sim -j 3 signoff/moomix.toml iip3 --corner tt --samples 10 --out build/me/mc_iip3
+```
+
+| Sample | Conversion gain (dB) | IIP3 (dBm) |
+|---|---|---|
+| 1 | 11.93 | 2.34 |
+| 2 | 11.71 | 3.30 |
+| 3 | 12.61 | 1.43 |
+| 4 | 12.48 | 2.11 |
+| 5 | 11.82 | 2.01 |
+| 6 | 11.62 | 1.09 |
+| 7 | 12.77 | 0.91 |
+| 8 | 11.50 | 4.61 |
+| 9 | 11.02 | 1.02 |
+| 10 | 11.53 | 3.69 |
+
+| Statistic | Conversion gain (dB) | IIP3 (dBm) |
+|---|---|---|
+| Minimum | 11.02 | 0.91 |
+| Maximum | 12.77 | 4.61 |
+| Mean | 11.90 | 2.25 |
+| Standard deviation (n - 1) | 0.56 | 1.25 |
+| Without mismatch | 11.64 | 3.37 |
+
+Every sample meets the specification's limits (6 dB and -8 dBm) by more than 5 dB and 8 dB.
+
+## Earlier run on the schematic
+
 Every figure below comes from the schematic, with estimated wire loads (mix_core_wires) and the coils as lumped models. Nothing here comes from an extracted layout.
 
-## Running it
+### Running it
 
 You can run the same samples with
 
@@ -17,7 +51,7 @@ Neither bench has a row with samples, so `--samples 10` adds a run of 10 samples
 
 These runs were made on commit ce859de, exported with `git archive` into a clean folder, because the working tree already held the uncommitted bias and layout changes. The gain run took 5 min 32 s of wall time on three cores (899 CPU seconds for 11 runs), and the iip3 run 5 min 34 s (909 CPU seconds).
 
-## Conversion gain
+### Conversion gain
 
 The gain is taken at a 2 MHz IF from the RF pin to the differential IF, with the RF at 2.44 GHz and the LO at 2.438 GHz. The RF amplitude at the pin moves with the input match of each sample, and is listed beside the gain.
 
@@ -44,7 +78,7 @@ The gain is taken at a 2 MHz IF from the RF pin to the differential IF, with the
 
 Every sample meets the specification's 6 dB, the lowest by 5.2 dB.
 
-## IIP3
+### IIP3
 
 The tones are at -30 dBm, 2.450 and 2.460 GHz, with the LO at 2.430 GHz. The IIP3 row takes the lower of the two sides, from the IM3 product at 10 MHz and at 40 MHz.
 
