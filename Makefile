@@ -2,23 +2,26 @@
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := oppoint gain s11 iip3 ifbw power ringdown noise bias_startup bias_loop leakage startup pdown system
+BENCHES := oppoint gain s11 iip3 ifbw power ringdown noise bias_startup bias_loop bias_pdown \
+           leakage startup system model seqbench
 PYTHON  ?= python3
 
 .PHONY: all sim test pytest signoff clean
 
-all: seq-lib layout
+all: seq-lib seq-gates layout
 
 include make/logic.mk
+include make/seqgates.mk
 include make/layout.mk
 include make/crossings.mk
+include make/model.mk
+include make/plots.mk
 
-# Run every bench of the mixer at the typical corner
+# Run the mixer's benches at the typical corner in parallel, then print their figures
+# pdown, reenable, mismatch and the flow take longest and run with make signoff.
 sim: all
-	@for bench in $(BENCHES); do \
-	    echo "sim: $$bench at tt"; \
-	    signoff sim signoff/moomix.toml $$bench --corner tt || exit 1; \
-	done
+	signoff sim signoff/moomix.toml $(BENCHES) --corner tt --out build/sim
+	@cat build/sim/spec/table.md
 
 pytest:
 	$(PYTHON) -m pytest -q tests

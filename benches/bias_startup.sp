@@ -2,35 +2,15 @@ mix_bias start-up and power-down with the core as load
 .include spice/mix_core.spice
 .include spice/mix_bias.spice
 
-* coils of Q 10 at 2.44 GHz
-.param lcoil=8n q=10 w0={2*3.14159265*2.44e9}
 .param ten=200n tfc=330n toff=3.2u ton2=4.4u
 
-* supplies, split to read each branch
-vcore vdda 0 {vdd}
-vbias vddb 0 {vdd}
-vtp vtp 0 {vdd}
-vtn vtn 0 {vdd}
+* enable and fast-charge, 1 ns logic edges behind 50 ohm
+ven ens 0 pwl(0 0 {ten} 0 {ten+1n} {vdd} {toff} {vdd} {toff+1n} 0 {ton2} 0 {ton2+1n} {vdd})
+ren ens en 50
+vfc fcs 0 pwl(0 {vdd} {ten+tfc} {vdd} {ten+tfc+1n} 0 {toff} 0 {toff+1n} {vdd} {ton2+tfc} {vdd} {ton2+tfc+1n} 0)
+rfc fcs fc 50
 
-* enable and fast-charge, 1 ns logic edges
-ven en 0 pwl(0 0 {ten} 0 {ten+1n} {vdd} {toff} {vdd} {toff+1n} 0 {ton2} 0 {ton2+1n} {vdd})
-vfc fc 0 pwl(0 {vdd} {ten+tfc} {vdd} {ten+tfc+1n} 0 {toff} 0 {toff+1n} {vdd} {ton2+tfc} {vdd} {ton2+tfc+1n} 0)
-
-* RF and LO ports quiet through 50 ohm
-rsrf rfin 0 50
-rslop lop 0 50
-rslon lon 0 50
-lin rfin nlin {lcoil}
-rlin nlin 0 {w0*lcoil/q}
-lp vtp nlp {lcoil}
-rlp nlp tp {w0*lcoil/q}
-ln vtn nln {lcoil}
-rln nln tn {w0*lcoil/q}
-
-xbias en fc vb1 vb2 vbp vlocm vddb 0 mix_bias
-xcore rfin tp tn sp sn gp gn lop lon ifp ifn vb1 vb2 vbp vlocm fc vdda 0 mix_core
-cifp ifp 0 0.4p
-cifn ifn 0 0.4p
+.include benches/bias_rig.spice
 
 .control
 save v(vb1) v(vb2) v(vbp) v(vlocm) v(sp) i(vcore) i(vbias) i(vtp) i(vtn)

@@ -32,7 +32,7 @@ foreach state 40u -40u
     echo "ERROR: quad pair N not frozen, steering $&steer_n"
     quit 1
   end
-  ac lin 85 2.4e9 2.4835e9
+  ac lin 501 2.2e9 2.7e9
   wrdata s11_{$state}.dat v(rfin)
 end
 

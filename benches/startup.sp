@@ -55,6 +55,6 @@ let gm_p = v(vdda) - v(tp)
 let gm_n = v(vdda) - v(tn)
 let quad_sum = v(ifp) + v(ifn)
 let quad_cm = (v(gp) + v(gn))/2
-wrdata startup.dat gm_p gm_n quad_sum quad_cm
+wrdata startup.dat gm_p gm_n quad_sum quad_cm v(en) v(fc) v(ready)
 .endc
 .end

@@ -72,9 +72,13 @@ table gives the fix that the design carries and the bench or run that covers it.
      - A fault planted in the core stops acting once the core is extracted, and a load
        resistor fault moves no model figure.
      - high
-     - Both circuit faults go into mix_bias, which stays schematic. The faults are not
-       built yet and stand in signoff/pending.
-     - Not covered yet.
+     - Both circuit faults go into mix_bias, which stays schematic. One drops the
+       clamps of the multiplier's own mirror gates, and the other draws its resistor
+       2.5 times too long, which moves the model's Gm parameter and with it the model's
+       own gain.
+     - The faults in signoff/moomix.toml: bias_powerdown on the clamp fault, and
+       conv_gain and model_conv_gain on the resistor fault (5.8 dB on the transistors
+       and in the model at slow_cold).
    * - R8
      - 0.6 mA tails into 200 ohm put the IF DC at 0.08 to 0.16 V, and a narrow
        res_high_po load is mostly contact head.
@@ -117,10 +121,10 @@ sizes that the reviewer had to guess where the plan gave none.
        configuration judges them on the schematic core, so layout capacitance at SP,
        SN or RFIN could be missed.
      - medium
-     - Not built yet. Once the core is drawn it gets its layout key in
+     - The core is drawn and has its layout and extracted keys in
        signoff/moomix.toml, so every bench simulates its extraction, and its wire loads
-       leave moomix.
-     - signoff/pending (extracted_rows).
+       have left moomix.
+     - Every row of signoff/moomix.toml at every corner.
    * - T1
      - The tail-current loop in mix_bias (Vgs of an nfet forced across a
        res_high_po) had 0.2 pF at its dominant node against a pole near 100 MHz at the
@@ -174,7 +178,7 @@ Review of the first cut
 
 Cases U1 to U4 were seen in runs of the first cut. Cases V1 to V5 came from a reading
 of the plan for the drawn core and the model against the sign-off command's
-documentation. V4 concerns the real-number model, which is not built yet.
+documentation.
 
 .. list-table::
    :header-rows: 1
@@ -261,5 +265,110 @@ documentation. V4 concerns the real-number model, which is not built yet.
      - A model inside the sequencer bench, which has no corner, could only run on
        typed-in constants.
      - medium
-     - Not built yet, with the model.
-     - signoff/pending (model).
+     - The model reads its parameters from a file that block runs write just before
+       it, and stops when one is missing. The model bench makes them at every corner,
+       and seqbench makes its own at tt, so its checks of the state currents (at most
+       5 uA off and 10 mW ready) and of the gain at READY (within 0.5 dB of settled)
+       judge figures of the transistors, not typed-in constants.
+     - model (gain_error_db, conv_gain_db and failures at every corner) and seqbench,
+       whose fault (READY at the fast-charge release) fails it.
+
+Review of the model and the faults
+----------------------------------
+
+Cases W1 to W8 came from a fresh reading of the plan for the real-number model, the
+planted faults and the sequencer's own leakage, with scratch runs of the model's
+block decks, while they were being built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - One exponential through the last 10% and 1% crossings of the slowest bias
+       quantity rose before the quad carried any current. At fast_hot its delay came
+       out at -20 ns, and the model's bias read 0.68 at 200 ns while the quad's
+       current was still zero.
+     - medium
+     - The Gm stage and the quad each get a delay and a time constant, and the model's
+       bias factor is their product. Each exponential starts where its quantity starts
+       to rise (its error last falls below 99%) and reaches 1% where the circuit does,
+       so at both points it is behind the circuit.
+     - model (gm_delay_ns, quad_delay_ns and the wake-up checks at every corner), and
+       the tests of model/fits.py.
+   * - W2
+     - The multiplier resistor drawn 2.5 times too long lowers the gain to about
+       5.8 dB at tt and slow_cold and 6.9 dB at fast_hot, so both fault entries are
+       caught by about 0.2 dB.
+     - medium
+     - None. The fault is the slip as planned. A later change that lifts the faulted
+       gain above 6 dB makes signoff's faults check fail, so a lost catch cannot go
+       unseen.
+     - The faults bias_resistor_gain and bias_resistor_model in signoff/moomix.toml.
+   * - W3
+     - The model's third-order term is the frozen Gm stage's alone, so the model
+       leaves out the quad's nonlinearity. Its IIP3 implied by gm and g3 is +2.2, +6.8
+       and -1.4 dBm at tt, slow_cold and fast_hot, against +3.4, +5.2 and +1.3 dBm on
+       the transistors at -30 dBm tones.
+     - medium
+     - None in the model, whose third-order coefficient is the Gm stage's by design.
+       The datasheet's IIP3 comes from the transistors, and the model's sweep is
+       recorded beside the transistor points at -30 and -25 dBm with the difference
+       at each corner.
+     - The model records in the project's runs.
+   * - W4
+     - The bare cubic gm v - g3 v^3 turns over inside the model's own power sweep. At
+       fast_hot its fundamental reaches zero at -1.4 dBm.
+     - medium
+     - The Gm current is I_max tanh(gm v / I_max) with I_max = sqrt(gm^3/(3 g3)),
+       which has the same gm and g3 and saturates instead of turning over. The model
+       refuses g3 of zero or below.
+     - The power sweep of the model records, and the model's own tests.
+   * - W5
+     - The commutation factor is measured at the same 10 MHz IF as the comparison, so
+       by linearity the comparison could fail only through the Gm stage.
+     - medium
+     - The comparison is at the 2 MHz IF of the gain row, with a transistor run of the
+       model bench's own over 500 ns, while the commutation factor stays at 10 MHz, so
+       the one-pole IF load carries the model from one IF to the other.
+     - model (gain_error_db at every corner).
+   * - W6
+     - The sequencer's gate netlist has 420 transistors. Inside pdown's transient it
+       made a 200 ns gain block more than 6.7 times slower, and pdown ran for over
+       34 minutes a corner.
+     - high
+     - pdown's transient holds the macro alone. A parameter then swaps the rig for
+       the gate netlist's own (an .if in the deck), and an operating point of the
+       gates with EN and the clock low gives their current, which is added to each of
+       the three power-down figures.
+     - pdown (seq_leak_na, i_pd_ua) and leakage at every corner.
+   * - W7
+     - The model's power-down current came from an operating point with EN low, which
+       finds the loop's zero-current state, so the model's power-down checks would
+       pass with the multiplier's clamps missing.
+     - low
+     - The model's off current is read from 0.5 us after EN falls on a woken macro, as
+       in pdown.
+     - model and seqbench (the off-current checks).
+   * - W8
+     - The leakage row's description still excluded the sequencer, and bias_pdown
+       drove EN and FC from ideal sources.
+     - low
+     - The description names the gate netlist, and both bias benches drive EN and FC
+       through 50 ohm.
+     - bias_pdown and bias_startup.
+   * - W9
+     - READY is decoded from three flops. From the power-up state with the count at
+       31 and both flags set, it pulses for zero time at the edge that takes the count
+       to 32, and the pulse reaches the READY pin.
+     - low
+     - None. The state cannot be reached from reset, the datasheet asks for EN low
+       while VDDA ramps, and the clock gate's latch is closed at that edge, so the
+       pulse cannot stop the clock.
+     - seqbench, which counts zero-width READY pulses and requires none in every
+       wake-up from reset.

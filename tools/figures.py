@@ -60,6 +60,19 @@ def emit(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+FIGURE = re.compile(r"([A-Za-z_][\w-]*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+
+
+def printed(text):
+    """The figures of a run's output, one "name = number" a line; other lines are skipped."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.fullmatch(line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
 def require_axis(table, name):
     if table.axis_name.lower() != name:
         raise MeasureError(f"{table.path}: axis is '{table.axis_name}', a {name} axis is needed")

@@ -1,0 +1,16 @@
+* Gm stage compression, one tone at four levels with the quad frozen
+
+.param freeze=40u cprobe=1n lo_amp=0 flo=1e6
+
+* source amplitudes for -30, -20, -15 and -10 dBm available
+.control
+set wr_singlescale
+set wr_vecnames
+foreach level 0.02 0.06325 0.1125 0.2
+  alterparam rf_amp = $level
+  reset
+  save v(rfin) i(vpp) i(vpn)
+  tran 2p 14n 0 2p
+  wrdata cubic_{$level}.dat v(rfin) i(vpp) i(vpn)
+end
+.endc

@@ -1,0 +1,2 @@
+* included part, its path written as $ROOT/part.spice
+.param current=0.4e-6

@@ -64,3 +64,12 @@ The whole circuit with EN re-enabled in mid wake-up stopped with "Timestep too s
 
 ## IM3 product lost in the settling of the tail-gate filter
 After the tails were widened, the iip3 bench printed no figure at tt, fast_hot and the crossing ff_hot_low, because the 40 MHz IM3 product read 17 to 20 dB above the floor against the 21 dB that the measurement needs. A tighter reltol did not move the floor. The floor was the spectral leakage of a slow drift, falling as 1/f from -87 dBV at 15 MHz, because the tail-gate filter (35 kOhm into 2.4 pF, about 85 ns) was still settling in the 100 to 300 ns window. A window of 200 to 400 ns was still short at slow_cold, where the 10 MHz product read 19.8 dB over the floor. The window is now 300 to 500 ns, and the products clear the floor by 28 to 43 dB at the three corners.
+
+## LO beat in the Gm stage's compression run
+The first compression block froze the quad but kept the rig's LO running. Its feedthrough at 2.43 GHz reached the RF pin and beat with the 2.44 GHz tone, so the tone's amplitude swung over a 100 ns period, and over the first 14 ns the fundamental current read 45% below the .ac transconductance. The block now quiets the LO (zero amplitude at 1 MHz), and the transient Gm agrees with the .ac figure within 0.1% at every corner.
+
+## Fifth order in the third-order fit
+A straight line through fundamental/A against A² at -30 to -10 dBm gave g3 = 0.38 A/V³ at tt, because the -10 dBm level compresses by 9% and its fifth-order term pulls the slope. The fit now takes a fifth-order term as well and drops it, which gives 0.26 A/V³.
+
+## Negative bias delay at fast_hot
+At fast_hot the Gm and quad bias quantities start faster than the exponential that passes through their last 10% and 1% crossings, and the fit's delay came out at -20 ns, which the model refused. The fit now holds the delay at zero, so the model settles later than the circuit, never earlier.

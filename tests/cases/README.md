@@ -8,3 +8,12 @@ The decks here are written for the tests, and the data files beside them are gen
 | s11_state_a.txt, s11_state_b.txt | s11_loads.sp |
 
 iip3_poly.sp writes its data to a temporary folder during the test and leaves nothing here.
+
+The other files are written by hand for the tests, with round numbers that give a known answer.
+
+| File | Test |
+|---|---|
+| fingers.spice | test_merge_fingers.py |
+| gates_two_cells.json, gates_garbled.json, gates_kit.spice | test_gates_spice.py |
+| model_typical.args, tone_case.sv | test_model_sv.py |
+| plots_power.csv, plots_power_no_im3.csv, plots_startup_no_ready.dat, plots_run/ | test_datasheet_plots.py |
