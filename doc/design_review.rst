@@ -21,10 +21,11 @@ table gives the fix that the design carries and the bench or run that covers it.
      - high
      - The kit clock-gate cell (dlclkp) at the CLK input, opened by EN and closed by
        READY, at transistor level in moomix_system, behind a kit AND gate that holds
-       the gate's own clock inverter still while EN is low. The flops' leakage from
-       the flow's power report is not added yet.
+       the gate's own clock inverter still while EN is low. The flops' and gates'
+       leakage comes from the sequencer's gate netlist at transistor level with EN
+       and the clock low, and is added to the power-down and leakage figures.
      - pdown, with the clock running and stopped, printing clock_delta_ua (below
-       0.001 uA at every corner on the schematic).
+       0.001 uA at every corner on the schematic) and seq_leak_na.
    * - R2
      - A power-down bench that starts from an operating point with EN low always finds
        the beta multiplier's zero-current state, so it cannot see a loop that keeps
@@ -326,8 +327,9 @@ block decks, while they were being built.
        fast_hot its fundamental reaches zero at -1.4 dBm.
      - medium
      - The Gm current is I_max tanh(gm v / I_max) with I_max = sqrt(gm^3/(3 g3)),
-       which has the same gm and g3 and saturates instead of turning over. The model
-       refuses g3 of zero or below.
+       which has the same gm and g3 and saturates instead of turning over. A stage
+       that expands (g3 of zero or below, as under the multiplier resistor fault)
+       keeps its cubic, which cannot turn over.
      - The power sweep of the model records, and the model's own tests.
    * - W5
      - The commutation factor is measured at the same 10 MHz IF as the comparison, so

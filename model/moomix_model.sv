@@ -120,7 +120,6 @@ module moomix_model (
 
         // Check their ranges
         require(gm_s[0] > 0.0, "gm_s must be positive", bad);
-        require(g3_a_per_v3[0] > 0.0, "g3_a_per_v3 must be positive, a compressing stage", bad);
         require(commutation[0] > 0.0, "commutation must be positive", bad);
         require(r_if_ohm[0] > 0.0, "r_if_ohm must be positive", bad);
         require(f_pole_hz[0] > 0.0, "f_pole_hz must be positive", bad);
@@ -137,7 +136,9 @@ module moomix_model (
         if_gain[0] = r_if_ohm[0] * PI / 2.0 * commutation[0];
 
         // I_max*tanh(gm*v/I_max) expands as gm*v - g3*v^3 with I_max = sqrt(gm^3/(3*g3))
-        i_max[0] = $sqrt(gm_s[0] * gm_s[0] * gm_s[0] / (3.0 * g3_a_per_v3[0]));
+        // A stage that expands (g3 of zero or below) keeps the cubic, which cannot
+        // turn over, and is marked by an I_max of zero.
+        i_max[0] = g3_a_per_v3[0] > 0.0 ? $sqrt(gm_s[0] * gm_s[0] * gm_s[0] / (3.0 * g3_a_per_v3[0])) : 0.0;
 
         // Advance the analog state now and at each input event
         // i_d is held between events, so the IF pole is solved exactly over each
@@ -198,9 +199,10 @@ module moomix_model (
                     common_mode[0] = bias[0] * if_cm_v[0];
                 end
 
-                // i_d = b(t)*I_max*tanh(gm*v/I_max)
+                // i_d = b(t)*I_max*tanh(gm*v/I_max), or b(t)*(gm*v - g3*v^3) when expanding
                 rf[0] = rfin;
-                gm_current[0] = bias[0] * i_max[0] * $tanh(gm_s[0] * rf[0] / i_max[0]);
+                gm_current[0] = i_max[0] > 0.0 ? bias[0] * i_max[0] * $tanh(gm_s[0] * rf[0] / i_max[0])
+                                : bias[0] * rf[0] * (gm_s[0] - g3_a_per_v3[0] * rf[0] * rf[0]);
             end else begin
                 // Power-down, with no bias and no IF
                 enable_seen = 1'b0;

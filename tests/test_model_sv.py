@@ -247,3 +247,25 @@ def test_icarus_runs_seq_reset_without_the_model(tmp_path):
     result = run(["sh", "tb/icarus.sh", "seq_reset", "unknown_outputs"], env={"SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 0
     assert figures(result.stdout)["unknown_outputs"] == 0
+
+
+def test_an_expanding_stage_keeps_its_cubic(tmp_path):
+    amplitude = 10e-3
+    result = model_bench(tmp_path, "model_gain", "im3_high_v", f"+amp1={amplitude}", "+f_lo=2.42e9",
+                         "+f_rf1=2.44e9", "+f_rf2=2.45e9", f"+amp2={amplitude}",
+                         parameters=replaced("g3_a_per_v3", -G3))
+    assert result.returncode == 0
+    found = figures(result.stdout)
+    fundamental = GM_S * amplitude + 2.25 * G3 * amplitude ** 3
+    assert found["if1_v"] == pytest.approx(fundamental * if_gain(20e6) / GM_S, rel=0.002)
+    assert found["im3_low_v"] == pytest.approx(0.75 * G3 * amplitude ** 3 * if_gain(10e6) / GM_S, rel=0.02)
+
+
+def test_a_compressing_stage_saturates_without_turning_over(tmp_path):
+    # The bare cubic's fundamental would reach zero near 0.45 V and turn over beyond it
+    levels = []
+    for amplitude in (0.3, 0.6):
+        result = model_bench(tmp_path, "model_gain", "if1_v", f"+amp1={amplitude}")
+        assert result.returncode == 0
+        levels.append(figures(result.stdout)["if1_v"])
+    assert 0 < levels[0] < levels[1]

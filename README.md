@@ -74,15 +74,35 @@ What is not met or not built yet is listed in signoff/pending, and CI prints tha
 
 ## Using it
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, netgen, KLayout with its Python module under `$PYTHON_EXE`, the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys, Magic, netgen, KLayout with its Python module under `$PYTHON_EXE`, the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with NumPy, pytest and matplotlib, and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make all` | builds the sequencer library, draws the core with layout/mix_core.tcl and extracts it |
-| `make sim` | runs each bench of the mixer at tt, printing its figures |
-| `make test` | runs the measurement tests with pytest, then `signoff run` on each configuration in signoff/, keeping each log in build/logs/ |
+| `make all` | builds the sequencer's d_cosim library and its gate netlist, draws the core with layout/mix_core.tcl and extracts it |
+| `make sim` | runs the mixer's benches at tt in one parallel `signoff sim` call and prints their table (build/sim/spec/table.md) |
+| `make test` | runs the tests with pytest, then `signoff run` on each configuration in signoff/, keeping each log in build/logs/ |
 | `make crossings` | runs the shortest benches at the four crossings of the supply, temperature and passives ranges, outside CI (doc/runs/crossings.md) |
+| `make model-records` | makes the model's parameters at the three corners, sweeps the model against input power and IF, and runs the transistor two-tone points, outside CI (doc/runs/model_records.md) |
+| `make plots` | draws the datasheet's plots from a run's folders (`PLOTS_RUN`, default build/signoff/moomix/spec) |
 | `make layout-png` | renders doc/mix_core_layout.png from the built GDS |
+
+`make sim` takes about seven minutes on eight cores, set by the whole-circuit system bench. It leaves out pdown, reenable, the mismatch samples and the flow, which `make test` runs.
+
+## The real-number model
+
+model/moomix_model.sv is a SystemVerilog real-number model of the macro with its pins, for the radio's system simulation and for records too long for the transistors. It holds the real sequencer RTL behind the macro's clock gate, so READY and FC follow the same counts. The Gm stage gives a current I_max tanh(gm v / I_max) from the RF pin voltage, the quad multiplies it by (pi/2) c and the sign of the LO, and a one-pole IF load R/(1 + j f/f_pole) turns it into the differential IF. The bias scales the Gm current and the IF common mode by the product of two exponential settlings after EN rises, and the supply current follows the power state (off, waking, ready).
+
+Every parameter comes from block simulations at the corner in use, which model/blocks.py runs through signoff's corner header and cell netlist, so the core is its extraction. The model bench (`model`) runs them at every corner, runs the model, and compares its gain at a 2 MHz IF with a transistor run of its own. The sequencer's self-checking bench (`seqbench`) runs around the model with block runs of its own at tt.
+
+| Parameter | Block simulation |
+|---|---|
+| gm | .ac, quad frozen by DC currents into GP and GN, IF nodes shorted at RF by 1 nF probes, both frozen states |
+| delivery | .ac, the share of a test current into SP and SN that reaches the probes |
+| R, f_pole | .ac, the IF port's impedance with the quad frozen, fitted as one pole |
+| c | transient, LO running, a 0.1 mA test current at 2.44 GHz into SP and SN, the 10 MHz IF over Z_if and the delivery |
+| g3 | transient, quad frozen, the fundamental current at -30 to -10 dBm, fitted with a fifth-order term that is dropped |
+| supply currents | transients in each power state, off read from 0.5 us after EN falls on a woken macro |
+| bias settling | wake-up transient, one delay and time constant for the Gm stage's bias and one for the quad's |
 
 ## The drawn core
 
@@ -98,8 +118,9 @@ Magic extracts one transistor per finger, which made every bench of the mixer ab
 | layout/ | the core's Magic script |
 | crossings/ | the crossings configuration, outside CI |
 | benches/ | plain ngspice decks, the two bench rigs they include, and the bench-side copies of the core's devices |
-| rtl/, tb/, flow/, make/ | sequencer, its Icarus benches, its OpenROAD flow, and its make rules |
+| model/ | the real-number model, its benches, and the block decks and scripts that make its parameters |
+| rtl/, tb/, flow/, make/ | sequencer, its Icarus benches, its OpenROAD flow, and the make rules |
 | tools/ | measurement scripts that the benches run after ngspice |
 | tests/ | tests of tools/, the small decks and data they use, and the planted faults |
 | signoff/ | the configurations, the locked limits and the pending list |
-| doc/ | design review table, design failures and recorded runs |
+| doc/ | datasheet and its plots, design review table, design failures and recorded runs |

@@ -73,3 +73,6 @@ A straight line through fundamental/A against A² at -30 to -10 dBm gave g3 = 0.
 
 ## Negative bias delay at fast_hot
 At fast_hot the Gm and quad bias quantities start faster than the exponential that passes through their last 10% and 1% crossings, and the fit's delay came out at -20 ns, which the model refused. The fit now holds the delay at zero, so the model settles later than the circuit, never earlier.
+
+## Model refused the Gm stage under the resistor fault
+The first release run's fault check found that the multiplier resistor fault did not fail model_conv_gain but stopped the model bench at tt and slow_cold. The Gm devices, biased at a sixth of their current, expand instead of compressing (g3 of -0.20 and -0.33 A/V3), and the model refused a g3 below zero, because its saturating law needs a positive one. A crash is no catch. The model now keeps the plain cubic for an expanding stage, which cannot turn over, and the fault gives a model gain of 5.86 and 5.80 dB at tt and slow_cold.

@@ -31,6 +31,9 @@ Linear interpolation loses about (2 pi f dt)^2 / 12 of a tone's amplitude, so ca
 | settle.py | `python3 tools/settle.py startup.txt --enable 100n --group gm_error_pct vgm1 vgm2` | any | one `LABEL_error_pct` per signal and one figure per group |
 | tone.py | `python3 tools/tone.py FILE --signal ifp --minus ifn --freq 2meg --start 100n --stop 600n` | any | amplitude, phase_deg, margin_db |
 | wrdata.py | `python3 tools/wrdata.py FILE...` | any | a summary line a file |
+| with_sequencer.py | `python3 tools/with_sequencer.py benches/pdown.sp --add i_pd_ua:ua` | the deck's figures | the deck's figures, each added one with the sequencer's current, macro_FIGURE and seq_leak_na |
+| gates_spice.py | `python3 tools/gates_spice.py GATES.json GATES.spice --top mix_seq --name mix_seq_gates --kit KIT.spice` | Yosys JSON | the gate netlist as a SPICE subcircuit of kit cells |
+| datasheet_plots.py | `make plots` | a run's folders | the datasheet's PNG plots |
 
 Numbers take SPICE suffixes (`2.44g`, `100n`, `1meg`), so `m` means milli.
 
@@ -55,6 +58,18 @@ The table has a header `if_hz amplitude` and one row a step in increasing IF. Th
 ### settle.py
 
 The check time is `--after` (default 1 us) after enable, and the final value is the time average over the last `--final` (default 0.5 us) of the run. Give the enable time with `--enable` or let the script find the first rise of `--enable-column`. Each signal prints its signed error in percent of its final value, under a label given as `label=column` or made from the column name. Each group prints the largest magnitude of its signals. The script fails when the check time falls inside the final window or a final value is zero.
+
+### with_sequencer.py
+
+pdown runs under this script as a command bench, because the sequencer's gate netlist (about 420 transistors) would make its transient several times slower. The script inlines the deck's project includes, fills in `$ROOT`, runs it through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, then runs benches/seq_gates.sp, an operating point of the gate netlist with EN and the clock low, the same way. Each figure named by `--add` is printed as the macro's value plus the gate netlist's current in that figure's unit (`ua` or `na`), and the macro's own value stays printed as `macro_FIGURE`. A missing figure, an ngspice error line or a failed run stops the script with status 1.
+
+### gates_spice.py
+
+The script reads the Yosys JSON netlist of the sequencer (make seq-gates) and writes one subcircuit that instantiates the kit cells with the pin order of the kit's own SPICE subcircuits, VPWR and VPB on VDD and VGND and VNB on VSS. It fails on a cell that the kit file lacks, a pin left unconnected, or a garbled file.
+
+### ngspice.py
+
+The shared runner of the command benches: a deck of a title, the corner's header and netlist and the bench's lines, run with one thread, refused on any error line, and its `name = number` lines returned.
 
 ## Tests
 
