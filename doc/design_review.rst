@@ -25,7 +25,7 @@ table gives the fix that the design carries and the bench or run that covers it.
        leakage comes from the sequencer's gate netlist at transistor level with EN
        and the clock low, and is added to the power-down and leakage figures.
      - pdown, with the clock running and stopped, printing clock_delta_ua (below
-       0.001 uA at every corner on the schematic) and seq_leak_na.
+       0.002 uA at every corner on the extracted core) and seq_leak_na.
    * - R2
      - A power-down bench that starts from an operating point with EN low always finds
        the beta multiplier's zero-current state, so it cannot see a loop that keeps

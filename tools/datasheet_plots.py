@@ -295,9 +295,11 @@ def draw_linearity(model, points):
 
     # Draw both sides of every run
     groups = {}
+    # Colour an extra run by the corner that its folder's name begins with
     for name, power, found in points:
-        colour = COLOURS.get(name, "tab:purple")
-        groups.setdefault(name, colour)
+        corner = next((key for key in COLOURS if name == key or name.startswith(key + "_")), None)
+        colour = COLOURS.get(corner, "tab:purple")
+        groups.setdefault(corner or name, colour)
         axes.plot([power, power], [found["fund_low"], found["fund_high"]], linestyle="none",
                   marker="o", markersize=5, color=colour)
         axes.plot([power, power], [found["im3_low"], found["im3_high"]], linestyle="none",

@@ -34,43 +34,28 @@ The benches also probe the core nets TP, TN, SP, SN, GP, GN, VB1, VB2, VBP, VLOC
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/moomix.toml` on the development machine, with the core simulated as its drawn layout's extraction (fingers merged, every parasitic capacitor kept) and the bias, the top, the coils and the sequencer's cells as schematics. signoff labels such figures "on the schematic", because mix_bias has no layout. The IIP3 and power-down rows come from runs of their own benches after two bench changes that followed the whole run (`signoff sim signoff/moomix.toml iip3 --corner CORNER` and `... pdown --corner CORNER`), and the bench times from the whole run are in doc/runs/cpu_times.md. The corners are tt (1.5 V, 25 C), slow_cold (ss, 1.42 V, -40 C, high R and C) and fast_hot (ff, 1.58 V, 85 C, low R and C).
+The datasheet, doc/datasheet.md, gives every figure with its conditions, the schematic and extracted figures side by side, the wake-up, the power-down figures, the model and the layout. The figures below come from the release run, `signoff run signoff/moomix.toml --release` on a clean clone of commit db863d3, with the core simulated as its drawn layout's extraction (fingers merged, every parasitic capacitor kept) and the bias, the top, the coils and the sequencer's cells as schematics. signoff labels such figures "on the schematic", because mix_bias has no layout. The corners are tt (1.5 V, 25 C), slow_cold (ss, 1.42 V, -40 C, high R and C) and fast_hot (ff, 1.58 V, 85 C, low R and C).
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Conversion gain, 2 MHz IF (dB) | at least 6 | 11.6 | 11.5 | 12.1 |
+| Conversion gain, 2 MHz IF (dB) | at least 6 | 11.64 | 11.52 | 12.15 |
 | S11, 2.400 to 2.4835 GHz (dB) | at most -8 | -34.4 | -24.0 | -20.3 |
 | IIP3, -30 dBm tones (dBm) | at least -8 | 3.4 | 5.2 | 1.3 |
 | IF -3 dB bandwidth (MHz) | at least 60 | 212 | 177 | 276 |
-| Active power (mW) | at most 10 at tt | 8.2 | | |
-| Power-down current 0.5 us after EN falls (uA) | at most 5 | 0.46 | 0.43 | 0.43 |
+| Active power (mW) | at most 10 at tt | 8.24 | | |
+| Power-down current 0.5 us after EN falls, sequencer included (uA) | at most 5 | 0.463 | 0.428 | 0.429 |
 | Gm bias error 1 us after EN (%) | at most 2 | 0.0003 | 0.008 | 0.0001 |
 | Quad bias error 1 us after EN (%) | at most 2 | 0.022 | 0.19 | 0.010 |
 | Quad common-mode error 1 us after EN (%) | at most 2 | 0.004 | 0.008 | 0.002 |
-| Gain after wake-up, whole circuit with sequencer (dB) | at least 6 | 11.6 | 11.5 | 12.1 |
-| Gain after EN re-enabled in mid wake-up (dB) | at least 6 | 11.6 | 11.5 | 12.1 |
-| FC and READY counts after re-enable, error (clocks) | at most 0 | 0 | 0 | 0 |
-| Ringdown 10 ns after a kick (dB) | at most -20 | -74.7 | -74.9 | -74.0 |
-| Tail-current loop peaking (dB) | at most 1 | 0.0 | 0.0 | 0.0 |
-| Saturation margin of M1, M2, tails and switches, LO quiet (mV) | at least 0 | 81 | 65 | 124 |
-| Saturation margin of the bias devices, LO quiet (mV) | at least 0 | 239 | 67 | 357 |
+| Gain after wake-up, whole circuit with sequencer (dB) | at least 6 | 11.64 | 11.51 | 12.15 |
+| Model gain less transistor gain (dB) | -1 to 1 | 0.02 | 0.01 | 0.04 |
+| Model conversion gain (dB) | at least 6 | 11.66 | 11.53 | 12.19 |
+| Bias block alone in power-down (uA) | at most 5 | 0.37 | 0.34 | 0.37 |
 | DSB noise figure, estimate (dB) | stretch, at most 12 | 9.5 | 10.9 | 8.2 |
 
-With 10 mismatch samples at slow_cold the core's saturation margin spans 37 to 83 mV and the bias devices' 25 to 114 mV. The noise figure is an estimate from .noise with the quad frozen by DC currents into its gates, because ngspice has no periodic noise analysis. The IF offset and LO feedthrough come from 10 mismatch samples at tt on the extracted core: the offset spans -7.8 to 1.4 mV and the LO power at the RF pin spans -83.7 to -74.4 dBm. The sequencer's Icarus benches report no failure and no unknown output, and the stock OpenROAD flow routes it with no violation, with 16.9 ns of setup slack at the slow Liberty corner and 0.18 ns of hold slack at the fast one, both with a 5% derate. signoff/mix_core.toml passes DRC and LVS on the drawn core, whose area is 18,598 um2, and its own input-match row reads -27.3 dB or better.
+Every other row of signoff/moomix.toml is met too, and the datasheet lists them. The sequencer's benches report no failure and no unknown output, and the stock OpenROAD flow routes it with no violation and no negative slack. signoff/mix_core.toml passes DRC and LVS on the drawn core (18,598 um2). Both configurations ended in SIGNOFF PASS in their release runs (doc/runs/release.md). Four planted faults, a multiplier with unclamped gates, a multiplier resistor 2.5 times too long (two entries), a dropped quad gate strap and READY raised at the fast-charge release, are caught by signoff's faults check.
 
-### Power-down
-
-Three figures describe power-down, each with EN low and the clock running where it says so.
-
-| Figure | Condition | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Supply current (uA) | averaged over 8 clock periods from 0.5 us after EN falls, worst of three sequences, LO and clock running | 0.46 | 0.43 | 0.43 |
-| Charge of one power-down (pC) | drawn from the supply in the 0.75 us after EN falls, worst of the three sequences | 14.9 | 15.7 | 16.2 |
-| Static leakage (nA) | EN low from power-up, clock and LO stopped, after the discharge has ended | 0.24 | 0.08 | 13.2 |
-
-The first figure is not settled leakage. It is the tail of a slow discharge of the quad's sources through the switches, which falls for tens of microseconds, and it is the specification's row. The charge is what a duty-cycled radio must budget for each power-down, most of it the clamps pulling the bias filters to their rails. None of the three includes the sequencer flops, which draw nothing in d_cosim. The power-down current and charge come from `signoff sim signoff/moomix.toml pdown --corner CORNER` (tt from the whole run), and the static leakage from `signoff sim signoff/moomix.toml leakage --corner CORNER`.
-
-What is not met or not built yet is listed in signoff/pending, and CI prints that list.
+Nothing of the specification is pending. signoff/pending is empty, and CI prints it.
 
 ## Using it
 
@@ -86,7 +71,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, V
 | `make plots` | draws the datasheet's plots from a run's folders (`PLOTS_RUN`, default build/signoff/moomix/spec) |
 | `make layout-png` | renders doc/mix_core_layout.png from the built GDS |
 
-`make sim` takes about seven minutes on eight cores, set by the whole-circuit system bench. It leaves out pdown, reenable, the mismatch samples and the flow, which `make test` runs.
+`make sim` took 3 minutes 54 seconds on the 8-core development machine, set by the whole-circuit system bench. It leaves out pdown, reenable, the IF offset samples and the flow, which `make test` runs.
 
 ## The real-number model
 

@@ -26,3 +26,23 @@ The spec check took 1,621 s of wall time and about 128 CPU minutes. After this r
 ## First extraction
 
 Right after the first cut of the core was drawn (240 um tails and 60 um switches, 164 extracted devices), one gain run and one pdown run at tt were timed on Magic's extraction with one device per finger, through a scratch copy of signoff/moomix.toml. The gain run took 330 s against about 54 s on the schematic, and the pdown run (then with the LO running from the first EN fall to the end) did not finish within signoff's 30 minutes. The same gain deck, run directly in ngspice on the per-finger netlist and on the same netlist with its fingers merged, took 251 s and 72 s and read 11.72 dB and 11.66 dB. The mixer's benches have simulated the merged extraction since.
+
+## Release run with the model
+
+The release run of commit db863d3 (`signoff run signoff/moomix.toml --release` on a clean clone, on the 8-core development machine, with nothing else running) took 1,675 s for its spec check, the planted faults aside. The times below were read the same way, from the file times of its run folders, and the eight cores were busy for most of the run.
+
+| Bench | tt (s) | slow_cold (s) | fast_hot (s) |
+|---|---|---|---|
+| model (block runs, transistor gain, model benches) | 233 | 238 | 239 |
+| seqbench (block runs at tt, then Icarus) | 107 | | |
+| pdown (the macro's transient, then the gate netlist's operating point) | 789 | 722 | 790 |
+| bias_pdown | 2 | 2 | 1 |
+| leakage, gate netlist included | 54 | 56 | 55 |
+| gain | 130 | 132 | 130 |
+| s11, swept from 2.2 to 2.7 GHz | 88 | 95 | 91 |
+| iip3 | 225 | 225 | 227 |
+| ifbw | 216 | 215 | 209 |
+| system | 351 | 306 | 387 |
+| reenable | 729 | 464 | 681 |
+| startup | 78 | 75 | 79 |
+| noise | 56 | 57 | 55 |

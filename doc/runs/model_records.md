@@ -49,4 +49,4 @@ The model's one-pole IF load gives a bandwidth 6 to 11% below the transistors'. 
 | Transistor IIP3, -30 dBm tones, lower and upper (dBm) | 3.4, 4.7 | 5.5, 5.2 | 1.3, 1.6 |
 | Transistor IIP3, -25 dBm tones, lower and upper (dBm) | 3.4, 4.0 | 4.6, 6.0 | 1.3, 1.3 |
 
-At -30 dBm a tone the model's fundamental and IM3 are -28.4 and -92.8 dBV at tt, against -28.4 and -95.2 to -97.8 dBV on the transistors. The transistor points at -30 and -25 dBm give the same IIP3 within 0.9 dB, so both lie on the IM3 asymptote. The model's third-order term is that of the frozen Gm stage alone, so it leaves out the quad's nonlinearity. It is 1.2 to 2.6 dB pessimistic at tt and fast_hot and 1.3 to 2.2 dB optimistic at slow_cold. The IIP3 in the datasheet comes from the transistors.
+At -30 dBm a tone the model's fundamental and IM3 are -28.4 and -92.8 dBV at tt, against -28.4 and -95.2 to -97.8 dBV on the transistors. The transistor points at -30 and -25 dBm give the same IIP3 within 0.9 dB, so both lie on the IM3 asymptote. The model's third-order term is that of the frozen Gm stage alone, so it leaves out the quad's nonlinearity. Its IIP3 lies 1.2 to 2.9 dB below the transistors' at tt and fast_hot and 0.8 to 2.2 dB above it at slow_cold. The IIP3 in the datasheet comes from the transistors.

@@ -1,0 +1,137 @@
+# moomix datasheet
+
+moomix is a 2.44 GHz double-balanced downconversion mixer for the low-IF receiver of an IEEE 802.15.4 sensor node, delivered as a SKY130 hard macro on a 1.5 V supply. You place it after the RF input match or the LNA, and it drives the IF filter with a differential voltage. A merged common-gate and common-source Gm stage gives the 50 ohm match and both RF phases without a balun, MIM capacitors fold its currents into a PMOS switching quad, and res_high_po loads with a filter MIM set the IF gain and bandwidth. A constant-gm bias with power-down and a 32 MHz wake-up sequencer complete the macro. The macro gives about 11.5 dB of voltage gain from the RF pin to the differential IF with more than 170 MHz of IF bandwidth, draws 8.2 mW, and wakes from under 0.5 uA in 35 clock periods.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| RFIN | in | 0 V DC, through the input coil | RF input, matched to 50 ohm |
+| LOP, LON | in | 400 mV peak per side from 50 ohm, 30 ps edges | differential LO, AC-coupled to the quad gates |
+| IFP, IFN | out | about 0.22 to 0.31 V DC | differential IF, each side loaded with 0.4 pF |
+| CLK | in | 0 V to VDDA, from 50 ohm | 32 MHz sequencer clock |
+| EN | in | 0 V to VDDA | high to operate, low for power-down |
+| READY | out | 0 V to VDDA | high once the bias has settled |
+| VDDA, VSS | supply | 1.42 to 1.58 V, 0 V | analog and logic supply, and ground |
+
+The three coils (10 nH, Q of 10 at 2.44 GHz) are outside the drawn core: the input coil from RFIN to VSS and the two drain tanks from VDDA to TP and TN. The analog top also brings out the core nets TP, TN, SP, SN, GP, GN, VB1, VB2, VBP, VLOCM and FC as test ports.
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply VDDA | 1.42 to 1.58 V, 1.5 V typical |
+| Temperature | -40 to 85 C |
+| RF input | 2.400 to 2.4835 GHz, from 50 ohm |
+| LO drive | 2.43 GHz for a 10 MHz IF (2.438 GHz for the 2 MHz IF of the gain figure), square wave of 400 mV peak per side from 50 ohm with 30 ps edges |
+| Clock | 32 MHz, 0 V to VDDA from 50 ohm with 100 ps edges |
+| IF load | 0.4 pF on each of IFP and IFN |
+| EN during the supply ramp | low, because the wake-up timing is defined from an EN edge |
+
+The corners are tt (typical, 1.5 V, 25 C), slow_cold (ss, 1.42 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.58 V, 85 C, low resistance and capacitance).
+
+## Electrical characteristics
+
+Every figure below is from the transistors unless the source says the model. "Extracted" means that the core is simulated as its drawn layout's extraction with every parasitic capacitor, and the bias, the top, the coils and the sequencer's cells as schematics. The extracted figures come from the release run, `signoff run signoff/moomix.toml --release` on a clean clone of commit db863d3. The schematic figures come from `signoff sim signoff/moomix.toml gain s11 iip3 ifbw --schematic --corner tt,slow_cold,fast_hot` on the same circuits, so the two rows of each pair show what the layout costs.
+
+| Figure | Condition | Limit | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|---|
+| Conversion gain, 2 MHz IF | RF pin to differential IF, -40 dBm | at least 6 dB | 11.64 | 11.52 | 12.15 | extracted |
+| Conversion gain, 2 MHz IF | as above | | 12.90 | 12.73 | 13.34 | schematic |
+| S11, 2.400 to 2.4835 GHz, worst | quad frozen in either state | at most -8 dB | -34.4 | -24.0 | -20.3 | extracted |
+| S11, 2.400 to 2.4835 GHz, worst | as above | | -27.5 | -22.7 | -20.5 | schematic |
+| Two-tone IIP3 | -30 dBm tones, worse side | at least -8 dBm | 3.4 | 5.2 | 1.3 | extracted |
+| Two-tone IIP3 | as above | | 2.2 | 2.4 | 0.2 | schematic |
+| IF -3 dB bandwidth | 10 to 640 MHz IF ladder | at least 60 MHz | 212 | 177 | 276 | extracted |
+| IF -3 dB bandwidth | as above | | 228 | 188 | 305 | schematic |
+| Active power | LO running | at most 10 mW at tt | 8.24 | | | extracted |
+| IF DC level | each side | | 0.26 V | | | extracted |
+| Gain after wake-up, whole circuit with the sequencer | 100 ns after READY, 10 MHz IF | at least 6 dB | 11.64 | 11.51 | 12.15 | extracted |
+| Gain after EN re-enabled in mid wake-up | 100 ns after READY | at least 6 dB | 11.63 | 11.50 | 12.14 | extracted |
+| DSB noise figure, estimate | .noise, quad frozen | 12 dB, stretch | 9.5 | 10.9 | 8.2 | extracted |
+| Ringdown of the RF stage | 10 ns after a current kick | at most -20 dB | -74.7 | -74.9 | -74.0 | extracted |
+| Tail-current loop peaking | closed loop in mix_bias | at most 1 dB | 0.0 | 0.0 | 0.0 | extracted |
+| Saturation margin of M1, M2, the tails and the switches | LO quiet | at least 0 mV | 81 | 65 | 124 | extracted |
+| Saturation margin of the bias devices | LO quiet | at least 0 mV | 239 | 67 | 357 | extracted |
+| Saturation margins, 10 mismatch samples | core devices, bias devices | at least 0 mV | | 37 to 83, 25 to 114 | | extracted |
+
+The DSB noise figure is an estimate from .noise with the quad frozen by DC currents into its gates, referred through the conversion gain, because ngspice has no periodic noise analysis and its devices are silent in a transient. The IIP3 rows use tones of -30 dBm at 2.450 and 2.460 GHz with the LO at 2.430 GHz. Runs with -25 dBm tones give the same IIP3 within 0.9 dB (Model records, in the project's recorded runs, section Compression and IM3).
+
+![Conversion gain against IF frequency](plot_gain_if.png)
+
+Conversion gain against IF frequency on the extracted core at the three corners, from the ifbw and gain benches of the release run of commit db863d3, with the model's curve at tt from `make model-frequency`. `make plots` draws this plot and the three below from a run's folders.
+
+![S11 from 2.2 to 2.7 GHz](plot_s11.png)
+
+S11 on the extracted core with the quad frozen in each of its two states, from the s11 bench of the release run of commit db863d3. The band from 2.400 to 2.4835 GHz is shaded.
+
+## Wake-up
+
+When EN rises the bias starts at once, with the fast-charge switches (FC) closed across every bias filter resistor. The sequencer synchronises EN to the clock, opens the switches on the 11th gated clock edge and raises READY on the 35th, then stops its own clock. When EN falls the macro returns to power-down at once, without the clock. A wake-up that EN cuts short restarts the count from zero.
+
+| Event | Clock edges after EN | Time after EN (tt) |
+|---|---|---|
+| FC opens | 11 | 332 ns |
+| READY rises | 35 | 1082 ns |
+
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Gm bias error 1 us after EN | at most 2% | 0.0003 | 0.008 | 0.0001 |
+| Quad bias error 1 us after EN | at most 2% | 0.022 | 0.19 | 0.010 |
+| Quad common-mode error 1 us after EN | at most 2% | 0.004 | 0.008 | 0.002 |
+| FC release after EN (ns) | | 332.0 | 332.6 | 331.8 |
+| READY after EN (ns) | | 1082.0 | 1082.4 | 1081.8 |
+| FC and READY counts after EN re-enabled in mid wake-up, error (clocks) | at most 0 | 0 | 0 | 0 |
+
+![Wake-up](plot_wakeup.png)
+
+EN, FC and READY, and the bias quantities normalised to their final values, at tt on the extracted core, from the startup bench of the release run of commit db863d3. gm_p and gm_n are the drops across the drain coils' loss resistors, quad_sum the sum of the IF DC levels and quad_cm the quad gates' common mode.
+
+## Power-down
+
+| Figure | Condition | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Supply current (uA) | 0.5 us after EN falls, worst of three sequences, specification limit 5 uA | 0.463 | 0.428 | 0.429 |
+| Of which the sequencer's gate netlist (nA) | EN and clock low, operating point | 0.28 | 0.25 | 2.46 |
+| Charge of one power-down (pC) | drawn in the 0.75 us after EN falls, worst of the three sequences | 15.0 | 15.7 | 16.2 |
+| Static leakage (nA) | EN low from power-up, clock and LO stopped, sequencer included | 0.52 | 0.33 | 15.6 |
+| Bias block alone (uA) | mix_bias with the core as load, 0.5 us after EN falls on a running loop | 0.37 | 0.34 | 0.37 |
+
+The power-down current is the specification's row, limited to 5 uA at every corner. It is averaged over 8 clock periods from 0.5 us after EN falls, as the worst of three sequences (EN falling after a wake-up with the clock stopped, after READY, and in mid wake-up), with the LO and the clock running. It is not settled leakage. It is the tail of a slow discharge of the quad's sources through the switches, which falls for tens of microseconds. The charge is what a duty-cycled radio must budget for each power-down, most of it the clamps pulling the bias filters to their rails. The static leakage is read with EN low from power-up and the clock and LO stopped, after the discharge has ended. The sequencer's flops and gates draw nothing in the co-simulation, so their current comes from the sequencer's gate netlist (synthesised from rtl/mix_seq.sv onto sky130_fd_sc_hd cells) at transistor level with EN and the clock low, and it is included in the current and the leakage. The nanoampere figures include the simulator's minimum conductance (gmin, 1e-12 S) across every junction, so they are pessimistic. In a run of the leakage bench outside CI with gmin at 1e-15 S, the sequencer read 0.013 nA at tt and 2.2 nA at fast_hot.
+
+## IF offset and LO feedthrough
+
+These are untrimmed, from 10 fixed-seed mismatch samples at tt on the extracted core, with the LO running and no RF.
+
+| Figure | Least | Greatest |
+|---|---|---|
+| Differential IF offset (mV) | -7.8 | 1.4 |
+| LO power at the RF pin (dBm) | -83.2 | -74.2 |
+
+## Linearity
+
+![Fundamental and IM3 against input power](plot_linearity.png)
+
+The fundamental and the IM3 product at the IF against the input power per tone, with the model's lines at tt (`make model-power`) and the transistor points on the extracted core at the three corners, at -30 dBm from the iip3 bench of the release run of commit db863d3 and at -25 dBm from `make transistor-iip3`. The model's third-order term is that of the Gm stage alone, so its IIP3 lies 1.2 to 2.9 dB below the transistors' at tt and fast_hot and 0.8 to 2.2 dB above it at slow_cold. Its input 1 dB compression point is -6.9 dBm at tt, -2.2 dBm at slow_cold and -10.4 dBm at fast_hot. Use the transistor IIP3 of the table for design.
+
+## Real-number model
+
+model/moomix_model.sv models the macro with its pins for system simulation. Its parameters come from block simulations of the extracted core at the corner in use, and the model bench compares its gain with a transistor run of its own at every corner.
+
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Model gain less transistor gain, 2 MHz IF (dB) | -1 to 1 | 0.02 | 0.01 | 0.04 |
+| Model conversion gain, 2 MHz IF (dB) | at least 6 | 11.66 | 11.53 | 12.19 |
+| Failed checks of the model's wake-up bench | 0 | 0 | 0 | 0 |
+| Model IF -3 dB bandwidth (MHz) | | 200 | 165 | 244 |
+| Model IIP3 from -30 dBm tones (dBm) | | 2.2 | 6.8 | -1.3 |
+
+The model's parameters at each corner, its sweeps and the transistor points beside them are in Model records, among the project's recorded runs.
+
+## Layout
+
+The drawn core holds the Gm stage, the quad with its tails, the coupling and LO capacitors, the gate resistors and the IF loads, on 18,598 um2. layout/mix_core.tcl places the kit's device generators in Magic. The quad is a common-centroid array of two rows with end dummies, the tails are interleaved, and the loads and filter capacitors are mirrored. The core passes DRC in KLayout and Magic and matches its schematic in netgen (`signoff run signoff/mix_core.toml --release`, SIGNOFF PASS on commit db863d3). The coils, the bias and the sequencer are outside the drawn core.
+
+![Drawn core](mix_core_layout.png)
+
+The drawn core, rendered from the GDS that `make layout` builds (`make layout-png`).
