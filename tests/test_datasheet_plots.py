@@ -320,8 +320,8 @@ def test_command_refuses_bad_options(tmp_path, capsys, arguments, message):
 
 def test_make_target_only_runs_the_script():
     result = subprocess.run(
-        ["make", "-n", "-f", "make/plots.mk", "plots", "PLOTS_RUN=somewhere/spec", "PLOTS_OUT=elsewhere",
-         "PLOTS_MODEL_POWER=power.csv"],
+        ["make", "-n", "--no-print-directory", "-f", "make/plots.mk", "plots", "PLOTS_RUN=somewhere/spec",
+         "PLOTS_OUT=elsewhere", "PLOTS_MODEL_POWER=power.csv"],
         capture_output=True, text=True, cwd=ROOT, timeout=30,
     )
     print(result.stdout, result.stderr)
