@@ -3,6 +3,7 @@ moomix operating point of the core and bias devices
 .include spice/moomix.spice
 .include benches/moomix_rig.spice
 .include benches/core_copies.spice
+.include benches/bias_copies.spice
 
 .control
 save all
@@ -58,8 +59,37 @@ if copy_error > 20
   quit 1
 end
 
-* bias devices that must stay saturated
-* PTR is left out, because the replica runs it in triode on purpose.
+* check the bias copies in pairs that carry one current
+* Each pair shares a node with no other DC path, so its two copies must agree.
+* A bias resize that the copies missed moves a pair by 50% or more.
+set firsts = ( pa pb pv1 pv2 pi pz pbp swr )
+set seconds = ( ma mb nv1 nv2 mc1 mc2 mc3 mc4 )
+let worst_pair = 0
+let index = 1
+while index <= 8
+  set n = "$&index"
+  set first = $firsts[$n]
+  set second = $seconds[$n]
+  let first_id = abs(@m.xb{$first}.msky130_fd_pr__pfet_01v8[id])
+  let second_id = abs(@m.xb{$second}.msky130_fd_pr__nfet_01v8[id])
+  let pair_error_pct = 100*(first_id - second_id)/second_id
+  echo "bias_{$first}_{$second}_error_pct = $&pair_error_pct"
+  if abs(pair_error_pct) > worst_pair
+    let worst_pair = abs(pair_error_pct)
+  end
+  let index = index + 1
+end
+echo "bias_copy_error_pct = $&worst_pair"
+
+* A mismatch sample moves a pair by up to about 50%, because each copy draws its
+* own mismatch, so the deck stops only on a copy that is dead or far off. The
+* bias_copies row holds the pairs to 2% at the corners, where nothing is drawn.
+if worst_pair > 90
+  echo "ERROR: a pair of bias copies differs by $&worst_pair %"
+  quit 1
+end
+
+* bias devices that must stay saturated, from their copies
 set devices = ( ma mb pa pb pv1 nv1 pv2 nv2 pi mc1 mc2 pz po mc3 pbp swr mc4 )
 set kinds = ( nfet nfet pfet pfet pfet nfet pfet nfet pfet nfet nfet pfet pfet nfet pfet pfet nfet )
 let worst_bias = 1e6
@@ -68,8 +98,8 @@ while index <= 17
   set n = "$&index"
   set device = $devices[$n]
   set kind = $kinds[$n]
-  let vds = abs(@m.xdut.xbias.x{$device}.msky130_fd_pr__{$kind}_01v8[vds])
-  let vdsat = abs(@m.xdut.xbias.x{$device}.msky130_fd_pr__{$kind}_01v8[vdsat])
+  let vds = abs(@m.xb{$device}.msky130_fd_pr__{$kind}_01v8[vds])
+  let vdsat = abs(@m.xb{$device}.msky130_fd_pr__{$kind}_01v8[vdsat])
   let margin_mv = (vds - vdsat)*1e3
   echo "bias_{$device}_margin_mv = $&margin_mv"
   if margin_mv < worst_bias

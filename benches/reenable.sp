@@ -14,7 +14,7 @@ moomix whole circuit, EN re-enabled in mid wake-up
 set wr_singlescale
 set wr_vecnames
 save v(rfin) v(ifp) v(ifn) v(en) v(clk) v(fc) v(ready) v(vdda)
-tran 4p 2.01u 0 4p
+tran 10p 2.01u
 echo "reenable: transient done"
 
 * state before enable, after two clock edges
@@ -78,7 +78,7 @@ if ready_second > 1.9u
   quit 1
 end
 
-* resample onto the 4 ps grid
+* resample onto the 10 ps grid
 * The steps at the coincident edges repeat a time value in the raw output, and the
 * gain script refuses a time axis that does not increase.
 linearize v(rfin) v(ifp) v(ifn)

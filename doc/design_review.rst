@@ -56,8 +56,9 @@ table gives the fix that the design carries and the bench or run that covers it.
      - With 0.6 mA tails the quad's current split between the switches and the
        capacitance at SP and SN gives an IIP3 near the -8 dBm limit at slow_cold.
      - high
-     - Tails of about 1.1 mA from a branch that holds within 3% over the corners
-       (Vgs over a res_high_po resistor instead of the constant-gm current).
+     - Tails of about 1.1 mA from Vgs over a res_high_po resistor instead of the
+       constant-gm current. A tail holds 1.12 to 1.19 mA over the three corners but
+       spans 0.78 to 1.63 mA where process and resistors cross (case X1).
      - iip3 at every corner, and a run at -25 dBm tones at slow_cold that gives IM3
        slopes of 2.8 and 3.0, recorded with the project's runs.
    * - R6

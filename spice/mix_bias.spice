@@ -55,9 +55,9 @@ XCF2 VB2 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * tail current, Vgs/R2
 * The tails take Vgs(MC1)/R2 and none of the constant-gm current, which falls to about
-* 0.6 at slow_cold. Vgs rises at cold about as fast as R2 does, so the tail current
-* stays within 3% over the corners. MC2 servoes the current of PO until X sits at
-* Vgs of MC1, and XCA makes A the dominant pole of that local loop.
+* 0.6 at slow_cold. Vgs tracks R2 only where process and resistors move together, so a
+* tail holds 1.12 to 1.19 mA over the three corners but spans 0.78 to 1.63 mA where they
+* cross. MC2 servoes PO until X sits at Vgs of MC1, and XCA sets the dominant pole at A.
 XPI A VGP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC1 A X VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * about 70 kohm, 10 uA
