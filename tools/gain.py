@@ -7,8 +7,8 @@ from spectrum import Spectrum, base_frequency, products
 from wrdata import read
 
 
-def conversion_gain(table, rf, positive, negative, f_rf, f_lo, start, stop):
-    """Gain in dB from the RF pin tone to the differential IF tone."""
+def tones(table, rf, positive, negative, f_rf, f_lo, start, stop):
+    """Differential IF spectrum, its IF tone and the RF pin tone over one window."""
     f_if = abs(f_rf - f_lo)
     base = base_frequency([f_rf, f_lo])
 
@@ -25,6 +25,12 @@ def conversion_gain(table, rf, positive, negative, f_rf, f_lo, start, stop):
         f"IF {if_tone.amplitude * 1e3:.4g} mV at {f_if / 1e6:.6g} MHz ({if_tone.margin_db:.0f} dB over floor), "
         f"RF {rf_tone.amplitude * 1e3:.4g} mV at {f_rf / 1e9:.6g} GHz ({rf_tone.margin_db:.0f} dB over floor)"
     )
+    return output, if_tone, rf_tone
+
+
+def conversion_gain(table, rf, positive, negative, f_rf, f_lo, start, stop):
+    """Gain in dB from the RF pin tone to the differential IF tone."""
+    _, if_tone, rf_tone = tones(table, rf, positive, negative, f_rf, f_lo, start, stop)
     return 20 * math.log10(if_tone.amplitude / rf_tone.amplitude)
 
 

@@ -68,6 +68,9 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, V
 | `make test` | runs the tests with pytest, then `signoff run` on each configuration in signoff/, keeping each log in build/logs/ |
 | `make crossings` | runs the shortest benches at the four crossings of the supply, temperature and passives ranges, outside CI (doc/runs/crossings.md) |
 | `make model-records` | makes the model's parameters at the three corners, sweeps the model against input power and IF, and runs the transistor two-tone points, outside CI (doc/runs/model_records.md) |
+| `make compression` | sweeps the gain bench in input power at the three corners, makes the model's parameters and power sweeps again, and writes the compression points, outside CI (doc/runs/compression.md) |
+| `make lo-drive` | sweeps the gain bench in LO amplitude at the three corners, outside CI (doc/runs/lo_drive.md) |
+| `make power-corners` | runs the power bench at the three corners, outside CI (doc/runs/power_corners.md) |
 | `make plots` | draws the datasheet's plots from a run's folders (`PLOTS_RUN`, default build/signoff/moomix/spec) |
 | `make layout-png` | renders doc/mix_core_layout.png from the built GDS |
 

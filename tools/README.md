@@ -34,6 +34,9 @@ Linear interpolation loses about (2 pi f dt)^2 / 12 of a tone's amplitude, so ca
 | with_sequencer.py | `python3 tools/with_sequencer.py benches/pdown.sp --add i_pd_ua:ua` | the deck's figures | the deck's figures, each added one with the sequencer's current, macro_FIGURE and seq_leak_na |
 | gates_spice.py | `python3 tools/gates_spice.py GATES.json GATES.spice --top mix_seq --name mix_seq_gates --kit KIT.spice` | Yosys JSON | the gate netlist as a SPICE subcircuit of kit cells |
 | datasheet_plots.py | `make plots` | a run's folders | the datasheet's PNG plots |
+| compression.py | `python3 tools/compression.py build/curves/compression --csv build/curves/compression.csv` | a `signoff sim` sweep of prf1 on the gain bench | p1db_dbm_CORNER, model_p1db_dbm_CORNER |
+| lo_drive.py | `python3 tools/lo_drive.py build/curves/lo_drive --csv build/curves/lo_drive.csv` | a `signoff sim` sweep of lo_amp on the gain bench | gain_db_CORNER_MVmv |
+| power_corners.py | `python3 tools/power_corners.py build/curves/power` | a `signoff sim` run of the power bench | p_active_mw_CORNER |
 
 Numbers take SPICE suffixes (`2.44g`, `100n`, `1meg`), so `m` means milli.
 
@@ -66,6 +69,12 @@ pdown runs under this script as a command bench, because the sequencer's gate ne
 ### gates_spice.py
 
 The script reads the Yosys JSON netlist of the sequencer (make seq-gates) and writes one subcircuit that instantiates the kit cells with the pin order of the kit's own SPICE subcircuits, VPWR and VPB on VDD and VGND and VNB on VSS. It fails on a cell that the kit file lacks, a pin left unconnected, or a garbled file.
+
+### compression.py, lo_drive.py and power_corners.py
+
+These read the folders of a `signoff sim` run (its `--out` folder) and write a CSV and, with `--record`, a markdown record that names the command, the commit and whether each cell was simulated from its extracted layout or as its schematic, as the run's cells.spice says. A swept point's folder is named CORNER_PARAMETER_VALUE (`slow_cold_prf1_-10.0`), and a folder of any other name, a corner with fewer than two points or a missing file stops the script. gain_sweep.py holds the reading that the first two share. Each point's gain is measured as gain.py measures it, with the 2nd and 3rd harmonics of the IF and the drift of the IF common mode over the window beside it.
+
+compression.py finds the input power at which the gain falls 1 dB below its value at -40 dBm, interpolated linearly in dB between the two points around the crossing. A sweep that never falls 1 dB fails, because the point is never extrapolated. `--model CORNER=CSV` adds the model's point from a `model/sweep.py power` table.
 
 ### ngspice.py
 
