@@ -150,6 +150,98 @@ def test_transistor_levels_refuse_a_short_run(tmp_path):
         plots.transistor_levels(str(path), -30)
 
 
+# Compression and LO drive sweeps
+
+def sweep_csv(path, x_name, rows, corners=plots.CORNERS):
+    lines = [f"corner,{x_name},gain_db,if_v"]
+    for corner in corners:
+        lines += [f"{corner},{x:g},{gain:g},0.01" for x, gain in rows]
+    return write_csv(path, "\n".join(lines) + "\n")
+
+
+COMPRESSION_ROWS = [(-40, 11.6), (-20, 11.5), (-10, 10.8), (-8, 10.4), (-6, 9.6)]
+
+
+def test_compression_curves_find_each_corner_p1db(tmp_path):
+    curves = plots.compression_curves(str(sweep_csv(tmp_path / "compression.csv", "pin_dbm", COMPRESSION_ROWS)))
+    assert list(curves) == list(plots.CORNERS)
+    for pin, gain, point, level in curves.values():
+        assert pin.tolist() == [-40, -20, -10, -8, -6]
+        assert gain.tolist() == [11.6, 11.5, 10.8, 10.4, 9.6]
+        assert point == pytest.approx(-10 + 2 * 0.2 / 0.4)
+        assert level == pytest.approx(10.6)
+
+
+def test_compression_curves_need_the_file(tmp_path):
+    with pytest.raises(PlotError, match="absent.csv: file not found"):
+        plots.compression_curves(str(tmp_path / "absent.csv"))
+
+
+def test_compression_curves_need_every_corner(tmp_path):
+    path = sweep_csv(tmp_path / "compression.csv", "pin_dbm", COMPRESSION_ROWS, corners=("tt", "fast_hot"))
+    with pytest.raises(PlotError, match="0 row\\(s\\) at slow_cold"):
+        plots.compression_curves(str(path))
+
+
+def test_compression_curves_refuse_a_curve_that_never_compresses(tmp_path):
+    path = sweep_csv(tmp_path / "compression.csv", "pin_dbm", [(-40, 11.6), (-10, 11.2), (-6, 10.9)])
+    with pytest.raises(PlotError, match="tt: the gain never falls 1 dB"):
+        plots.compression_curves(str(path))
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("tt,-10,10.8", "tt,-10,ten"), "'ten' in column gain_db is not a number"),
+    (lambda text: text.replace("tt,-10,10.8,0.01", "tt,-10,10.8"), "3 fields under a header of 4"),
+    (lambda text: text.replace("corner,", "corners,"), "no column corner"),
+    (lambda text: text.replace("fast_hot,-40", "hot,-40"), "unknown corner hot"),
+    (lambda text: text.replace("tt,-8,", "tt,-20,"), "pin_dbm at tt does not increase"),
+])
+def test_compression_curves_refuse_a_garbled_file(tmp_path, edit, message):
+    path = sweep_csv(tmp_path / "compression.csv", "pin_dbm", COMPRESSION_ROWS)
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(PlotError, match=message):
+        plots.compression_curves(str(path))
+
+
+def test_model_compression_covers_the_span(tmp_path):
+    rows = "".join(f"{power},{12 - 0.001 * (power + 40) ** 2:g},0.1,0.001\n" for power in range(-40, 2, 2))
+    pin, gain = plots.model_compression(str(write_csv(tmp_path / "power.csv", "pin_dbm,gain_db,fund_v,im3_v\n" + rows)))
+    assert pin[0] == -40 and pin[-1] == 0
+    assert gain[-1] == pytest.approx(12 - 1.6)
+    short = write_csv(tmp_path / "short.csv", "pin_dbm,gain_db\n-40,12\n-10,11\n")
+    with pytest.raises(PlotError, match="-40 to 0 dBm is needed"):
+        plots.model_compression(str(short))
+
+
+def test_lo_drive_curves_read_each_corner(tmp_path):
+    rows = [(0.2, 8.1), (0.3, 10.4), (0.4, 11.6), (0.5, 12.1), (0.6, 12.3)]
+    curves = plots.lo_drive_curves(str(sweep_csv(tmp_path / "lo.csv", "lo_amp_v", rows)))
+    for amplitude, gain in curves.values():
+        assert amplitude.tolist() == [0.2, 0.3, 0.4, 0.5, 0.6]
+        assert gain.tolist() == [8.1, 10.4, 11.6, 12.1, 12.3]
+    with pytest.raises(PlotError, match="absent.csv: file not found"):
+        plots.lo_drive_curves(str(tmp_path / "absent.csv"))
+
+
+def test_command_draws_the_lo_drive_plot(tmp_path):
+    rows = [(0.2, 8.1), (0.3, 10.4), (0.4, 11.6), (0.5, 12.1), (0.6, 12.3)]
+    path = sweep_csv(tmp_path / "lo.csv", "lo_amp_v", rows)
+    result = run_tool("datasheet_plots.py", "--run", RUN, "--out", tmp_path / "out", "--only", "lo_drive",
+                      "--lo-drive", path)
+    assert result.returncode == 0
+    written = tmp_path / "out" / "plot_lo_drive.png"
+    assert 0 < written.stat().st_size < plots.SIZE_LIMIT
+    assert plots.png_text(str(written))["Comment"] == f"Transistor sweep: {path}"
+
+
+def test_command_refuses_a_missing_lo_drive_file(tmp_path):
+    result = run_tool("datasheet_plots.py", "--run", RUN, "--out", tmp_path / "out", "--only", "lo_drive",
+                      "--lo-drive", tmp_path / "absent.csv")
+    assert result.returncode == 1
+    assert "absent.csv: file not found" in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
 # Gain and S11 curves
 
 def test_gain_curve_follows_the_benches(tmp_path):
@@ -281,7 +373,7 @@ def test_size_check_refuses_a_file_over_the_limit(tmp_path):
     path.write_bytes(b"\0" * plots.SIZE_LIMIT)
     assert plots.check_size(str(path)) == plots.SIZE_LIMIT
     path.write_bytes(b"\0" * (plots.SIZE_LIMIT + 1))
-    with pytest.raises(PlotError, match="over the limit of 150000 bytes"):
+    with pytest.raises(PlotError, match="over the limit of 60000 bytes"):
         plots.check_size(str(path))
     assert not path.exists()
 
@@ -306,7 +398,10 @@ def test_command_writes_nothing_when_one_plot_fails(tmp_path):
 
 
 @pytest.mark.parametrize("arguments, message", [
-    (["--only", "linearity"], "needs --model-power"),
+    (["--only", "linearity"], "needs --model-power and --compression"),
+    (["--only", "linearity", "--model-power", "power.csv"], "needs --model-power and --compression"),
+    (["--only", "lo_drive"], "needs --lo-drive"),
+    (["--model-corner", "typical=power.csv"], "is not CORNER=CSV"),
     (["--bench-folder", "s11:typical=x"], "is not BENCH:CORNER=FOLDER"),
     (["--iip3-extra", "build/iip3"], "is not FOLDER:PIN"),
 ])
@@ -321,7 +416,8 @@ def test_command_refuses_bad_options(tmp_path, capsys, arguments, message):
 def test_make_target_only_runs_the_script():
     result = subprocess.run(
         ["make", "-n", "--no-print-directory", "-f", "make/plots.mk", "plots", "PLOTS_RUN=somewhere/spec",
-         "PLOTS_OUT=elsewhere", "PLOTS_MODEL_POWER=power.csv"],
+         "PLOTS_OUT=elsewhere", "PLOTS_MODEL_POWER=power.csv", "PLOTS_MODEL_CORNERS=slow_cold=a.csv fast_hot=b.csv",
+         "PLOTS_COMPRESSION=compression.csv", "PLOTS_LO_DRIVE=lo.csv"],
         capture_output=True, text=True, cwd=ROOT, timeout=30,
     )
     print(result.stdout, result.stderr)
@@ -329,4 +425,6 @@ def test_make_target_only_runs_the_script():
     commands = [line for line in result.stdout.replace("\\\n", " ").splitlines() if line.strip()]
     assert len(commands) == 1
     assert shlex.split(commands[0]) == ["python3", "tools/datasheet_plots.py", "--run", "somewhere/spec",
-                                        "--out", "elsewhere", "--model-power", "power.csv"]
+                                        "--out", "elsewhere", "--model-power", "power.csv",
+                                        "--model-corner", "slow_cold=a.csv", "--model-corner", "fast_hot=b.csv",
+                                        "--compression", "compression.csv", "--lo-drive", "lo.csv"]

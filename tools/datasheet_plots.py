@@ -15,6 +15,7 @@ from matplotlib.patches import Patch
 from matplotlib.ticker import FuncFormatter
 from PIL import Image
 
+from compression import CompressionError, p1db
 from figures import MeasureError, progress, require_axis, run
 from gain import conversion_gain
 from ifbw import bandwidth, step_response
@@ -27,12 +28,13 @@ from wrdata import read
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS = os.path.join(ROOT, "signoff", "moomix.limits.toml")
 GENERATOR = "tools/datasheet_plots.py"
-PLOTS = ("gain", "s11", "linearity", "wakeup")
+PLOTS = ("gain", "s11", "linearity", "wakeup", "lo_drive")
 BENCHES = ("gain", "ifbw", "s11", "iip3", "startup")
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "tab:green", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
-SIZE_LIMIT = 150_000
+SIZE_LIMIT = 60_000
 FIGURE_SIZE = (6, 4)
+TALL_FIGURE_SIZE = (6, 6.5)
 DPI = 100
 
 # Bench settings, as the post lines of signoff/moomix.toml give them
@@ -54,6 +56,7 @@ WAKEUP_FINAL = 0.5e-6
 WAKEUP_CHECK = 1e-6
 WAKEUP_LOGIC = ("en", "fc", "ready")
 WAKEUP_BIAS = ("gm_p", "gm_n", "quad_sum", "quad_cm")
+LO_NOMINAL_V = 0.4
 
 
 class PlotError(MeasureError):
@@ -106,8 +109,8 @@ def limit(name, bound):
     raise PlotError(f"{LIMITS}: no '{bound}' limit on row '{name}'")
 
 
-def read_csv(path, names):
-    """Numeric columns of a CSV file, by header name."""
+def read_csv(path, names, labels=()):
+    """Numeric columns of a CSV file, by header name, and text columns kept as they are."""
     if not os.path.isfile(path):
         raise PlotError(f"{path}: file not found")
     try:
@@ -119,17 +122,19 @@ def read_csv(path, names):
     if not rows:
         raise PlotError(f"{path}: file is empty")
     header = [field.strip() for field in rows[0]]
-    missing = [name for name in names if name not in header]
+    missing = [name for name in (*labels, *names) if name not in header]
     if missing:
         raise PlotError(f"{path}: no column {', '.join(missing)}; the header holds {', '.join(header)}")
     if len(rows) < 3:
         raise PlotError(f"{path}: {len(rows) - 1} data rows, at least 2 are needed")
 
     # Convert every field that is needed
-    columns = {name: [] for name in names}
+    columns = {name: [] for name in (*labels, *names)}
     for number, row in enumerate(rows[1:], 2):
         if len(row) != len(header):
             raise PlotError(f"{path}:{number}: {len(row)} fields under a header of {len(header)}")
+        for name in labels:
+            columns[name].append(row[header.index(name)].strip())
         for name in names:
             field = row[header.index(name)].strip()
             try:
@@ -140,6 +145,23 @@ def read_csv(path, names):
                 raise PlotError(f"{path}:{number}: {value} in column {name}")
             columns[name].append(value)
     return {name: np.array(values) for name, values in columns.items()}
+
+
+def corner_series(path, x_name, y_name):
+    """One x, y series a corner from a CSV with a corner column, each corner present and x rising."""
+    columns = read_csv(path, (x_name, y_name), labels=("corner",))
+    series = {}
+    for corner in CORNERS:
+        rows = columns["corner"] == corner
+        if np.count_nonzero(rows) < 2:
+            raise PlotError(f"{path}: {np.count_nonzero(rows)} row(s) at {corner}, at least 2 are needed")
+        x = columns[x_name][rows]
+        increasing(path, f"{x_name} at {corner}", x)
+        series[corner] = (x, columns[y_name][rows])
+    unknown = sorted(set(columns["corner"]) - set(CORNERS))
+    if unknown:
+        raise PlotError(f"{path}: unknown corner {', '.join(unknown)}")
+    return series
 
 
 def increasing(path, name, values):
@@ -286,9 +308,35 @@ def transistor_levels(path, pin):
     return {name: 20 * math.log10(value) for name, value in found.items()}
 
 
-def draw_linearity(model, points):
-    figure = Figure(figsize=FIGURE_SIZE, layout="constrained")
-    axes = figure.subplots()
+def compression_curves(path):
+    """Transistor gain against input power at each corner, with its 1 dB compression point."""
+    curves = {}
+    for corner, (pin, gain) in corner_series(path, "pin_dbm", "gain_db").items():
+        try:
+            point, small = p1db(pin, gain)
+        except CompressionError as error:
+            raise PlotError(f"{path}: {corner}: {error}") from None
+        progress(f"{corner}: {len(pin)} compression points, P1dB {point:.2f} dBm")
+        curves[corner] = (pin, gain, point, small - 1)
+    return curves
+
+
+def model_compression(path, span=POWER_SPAN):
+    """Model single-tone gain against input power over the plotted span."""
+    columns = read_csv(path, ("pin_dbm", "gain_db"))
+    pin = columns["pin_dbm"]
+    increasing(path, "pin_dbm", pin)
+    if pin[0] > span[0] or pin[-1] < span[1]:
+        raise PlotError(f"{path}: pin_dbm spans {pin[0]:g} to {pin[-1]:g} dBm, "
+                        f"{span[0]:g} to {span[1]:g} dBm is needed")
+    keep = (pin >= span[0]) & (pin <= span[1])
+    progress(f"read the model gain {path} ({np.count_nonzero(keep)} points in the span)")
+    return pin[keep], columns["gain_db"][keep]
+
+
+def draw_linearity(model, points, compression, model_gains):
+    figure = Figure(figsize=TALL_FIGURE_SIZE, layout="constrained")
+    axes, lower = figure.subplots(2, 1, sharex=True, height_ratios=[3, 2])
     pin, fund_dbv, im3_dbv = model
     axes.plot(pin, fund_dbv, color="black", linewidth=1)
     axes.plot(pin, im3_dbv, color="black", linewidth=1, linestyle="--")
@@ -312,10 +360,48 @@ def draw_linearity(model, points):
         Line2D([], [], color="0.4", marker="^", linestyle="none", label="IM3, transistor"),
     ] + [Patch(color=colour, label=name) for name, colour in groups.items()]
     axes.set_xlim(*POWER_SPAN)
-    axes.set_xlabel("Input power per tone (dBm)")
     axes.set_ylabel("Differential IF amplitude (dBV)")
     axes.grid(True, color="0.9")
     axes.legend(handles=handles, loc="lower right", fontsize="small")
+
+    # Draw the single-tone gain of each corner beside the model's
+    for corner, (pin, gain) in model_gains.items():
+        lower.plot(pin, gain, color=COLOURS[corner], linewidth=1, linestyle="--")
+    for corner, (pin, gain, point, level) in compression.items():
+        lower.plot(pin, gain, color=COLOURS[corner], linewidth=1.2, marker="o", markersize=4)
+        lower.plot([point], [level], color=COLOURS[corner], marker="D", markersize=7, markerfacecolor="none")
+    handles = [
+        Line2D([], [], color="0.4", linewidth=1.2, marker="o", markersize=4, label="transistor, one tone"),
+        Line2D([], [], color="0.4", linewidth=1, linestyle="--", label="model, one tone"),
+        Line2D([], [], color="0.4", marker="D", markerfacecolor="none", linestyle="none", label="transistor P1dB"),
+    ]
+    lower.set_xlabel("Input power (dBm), per tone above")
+    lower.set_ylabel("Conversion gain (dB)")
+    lower.grid(True, color="0.9")
+    lower.legend(handles=handles, loc="lower left", fontsize="small")
+    return figure
+
+
+# Gain against LO drive
+
+def lo_drive_curves(path):
+    curves = corner_series(path, "lo_amp_v", "gain_db")
+    for corner, (amplitude, gain) in curves.items():
+        positive(path, f"lo_amp_v at {corner}", amplitude)
+        progress(f"{corner}: {len(amplitude)} LO amplitudes, {gain.min():.2f} to {gain.max():.2f} dB")
+    return curves
+
+
+def draw_lo_drive(curves):
+    figure = Figure(figsize=FIGURE_SIZE, layout="constrained")
+    axes = figure.subplots()
+    for corner, (amplitude, gain) in curves.items():
+        axes.plot(amplitude, gain, marker="o", markersize=4, color=COLOURS[corner], label=corner)
+    axes.axvline(LO_NOMINAL_V, color="0.3", linestyle=":", linewidth=1.2, label=f"specified {LO_NOMINAL_V:g} V")
+    axes.set_xlabel("LO amplitude, peak per side (V)")
+    axes.set_ylabel("Conversion gain (dB)")
+    axes.grid(True, color="0.9")
+    axes.legend(loc="lower right", fontsize="small")
     return figure
 
 
@@ -419,6 +505,13 @@ def extra_run(text):
     return folder, value
 
 
+def corner_file(text):
+    corner, separator, path = text.partition("=")
+    if not separator or corner not in CORNERS or not path:
+        raise argparse.ArgumentTypeError(f"'{text}' is not CORNER=CSV with a corner of {', '.join(CORNERS)}")
+    return corner, path
+
+
 def main(argv=None):
     parse = argparse.ArgumentParser(description="Datasheet plots from the bench folders of a signoff run.")
     parse.add_argument("--run", default="build/signoff/moomix/spec",
@@ -432,11 +525,19 @@ def main(argv=None):
                        help="model fundamental and IM3, columns pin_dbm,fund_v,im3_v, covering -40 to 0 dBm")
     parse.add_argument("--iip3-extra", type=extra_run, action="append", default=[], metavar="FOLDER:PIN",
                        help="another iip3 run, FOLDER holding its iip3.dat and PIN its power per tone in dBm")
+    parse.add_argument("--compression", metavar="CSV",
+                       help="transistor compression sweep (make compression), columns corner,pin_dbm,gain_db")
+    parse.add_argument("--model-corner", type=corner_file, action="append", default=[], metavar="CORNER=CSV",
+                       help="model power sweep at another corner, drawn in the gain panel of the linearity plot")
+    parse.add_argument("--lo-drive", metavar="CSV", help="gain against LO amplitude (make lo-drive), "
+                       "columns corner,lo_amp_v,gain_db")
     parse.add_argument("--only", nargs="+", choices=PLOTS, help="draw only these plots")
     options = parse.parse_args(argv)
     chosen = options.only or PLOTS
-    if "linearity" in chosen and not options.model_power:
-        parse.error("the linearity plot needs --model-power")
+    if "linearity" in chosen and not (options.model_power and options.compression):
+        parse.error("the linearity plot needs --model-power and --compression")
+    if "lo_drive" in chosen and not options.lo_drive:
+        parse.error("the lo_drive plot needs --lo-drive")
 
     def plot():
         sources = Sources(options.run, options.bench_folder)
@@ -448,11 +549,11 @@ def main(argv=None):
             curves = {corner: gain_curve(sources, corner) for corner in CORNERS}
             model = model_gain(options.model_gain) if options.model_gain else None
             arguments = (curves, model, limit("if_bw", "min") * 1e6)
-            drawings.append(("plot_gain_if.png", draw_gain, arguments, sources.elsewhere(), [options.model_gain]))
+            drawings.append(("plot_gain_if.png", draw_gain, arguments, sources.elsewhere(), [options.model_gain], []))
         if "s11" in chosen:
             sources.used = []
             arguments = (s11_curves(sources), limit("s11", "max"))
-            drawings.append(("plot_s11.png", draw_s11, arguments, sources.elsewhere(), []))
+            drawings.append(("plot_s11.png", draw_s11, arguments, sources.elsewhere(), [], []))
         if "linearity" in chosen:
             sources.used = []
             model = power_series(options.model_power)
@@ -465,17 +566,24 @@ def main(argv=None):
                 path = os.path.abspath(os.path.join(folder, "iip3.dat"))
                 points.append((os.path.basename(os.path.normpath(folder)), power, transistor_levels(path, power)))
                 extra.append(folder)
-            arguments = (model, points)
-            drawings.append(("plot_linearity.png", draw_linearity, arguments,
-                            sources.elsewhere() + extra, [options.model_power]))
+            compression = compression_curves(options.compression)
+            model_gains = {"tt": model_compression(options.model_power)}
+            model_gains.update({corner: model_compression(path) for corner, path in options.model_corner})
+            arguments = (model, points, compression, model_gains)
+            drawings.append(("plot_linearity.png", draw_linearity, arguments, sources.elsewhere() + extra,
+                             [options.model_power, *(path for _, path in options.model_corner)],
+                             [options.compression]))
         if "wakeup" in chosen:
             sources.used = []
             arguments = wakeup_series(sources.file("startup", "tt", "startup.dat"))
-            drawings.append(("plot_wakeup.png", draw_wakeup, arguments, sources.elsewhere(), []))
+            drawings.append(("plot_wakeup.png", draw_wakeup, arguments, sources.elsewhere(), [], []))
+        if "lo_drive" in chosen:
+            drawings.append(("plot_lo_drive.png", draw_lo_drive, (lo_drive_curves(options.lo_drive),), [], [],
+                             [options.lo_drive]))
 
         # Draw, then check each file
         os.makedirs(options.out, exist_ok=True)
-        for name, draw, arguments, elsewhere, models in drawings:
+        for name, draw, arguments, elsewhere, models, sweeps in drawings:
             metadata = {"Software": f"{GENERATOR}, matplotlib {matplotlib.__version__}",
                         "Source": os.path.normpath(options.run)}
             notes = []
@@ -483,6 +591,8 @@ def main(argv=None):
                 notes.append("Bench folders outside the run: " + ", ".join(map(os.path.normpath, elsewhere)))
             if any(models):
                 notes.append("Model: " + ", ".join(path for path in models if path))
+            if sweeps:
+                notes.append("Transistor sweep: " + ", ".join(sweeps))
             if notes:
                 metadata["Comment"] = "\n".join(notes)
             save(draw(*arguments), os.path.join(options.out, name), metadata)
