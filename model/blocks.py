@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 
 from figures import MeasureError, emit, progress, run  # noqa: E402
 from ngspice import run_deck  # noqa: E402
-from fits import FitError, cubic, one_pole, settling  # noqa: E402
+from fits import FitError, cubic, current_limit, one_db_drive, one_pole, settling  # noqa: E402
 from spectrum import Spectrum, products  # noqa: E402
 from wrdata import read  # noqa: E402
 
@@ -24,7 +24,8 @@ F_LO = 2.43e9
 F_IF = F_RF - F_LO
 QUAD_WINDOW = (100e-9, 200e-9)
 QUAD_TEST_AMPLITUDE = 0.1e-3
-CUBIC_LEVELS = ("0.02", "0.06325", "0.1125", "0.2")
+CUBIC_LEVELS = ("0.02", "0.06325", "0.1125", "0.1589", "0.2", "0.2244", "0.2518", "0.2825", "0.317", "0.3991")
+CUBIC_FIT_LEVELS = ("0.02", "0.06325", "0.1125", "0.2")
 CUBIC_WINDOW = (9.8e-9, 14e-9)
 ENABLE = 100e-9
 FINAL_START = 2.3e-6
@@ -79,7 +80,13 @@ def commutation(work, frozen):
 
 
 def third_order(work):
-    """gm and g3 of the Gm stage from its compression with the quad frozen."""
+    """gm and g3 of the Gm stage, and the drive at which it compresses 1 dB, with the quad frozen.
+
+    The cubic is fitted to the levels of -30, -20, -15 and -10 dBm only, because the
+    quad's sources cut off above that and the fit would take the knee for a
+    third-order term. The levels from -12 to -6 dBm lie close together, because the
+    1 dB crossing is interpolated between two of them and the loss bends sharply there.
+    """
     simulate("cubic", work)
     drives, currents = [], []
     for level in CUBIC_LEVELS:
@@ -88,7 +95,20 @@ def third_order(work):
         difference = table.real("i(vpp)") - table.real("i(vpn)")
         currents.append(tone(table, difference, F_RF, CUBIC_WINDOW, F_RF, [F_RF]))
     progress("compression: " + ", ".join(f"{1e3 * a:.4g} mV -> {1e3 * i:.4g} mA" for a, i in zip(drives, currents)))
-    return cubic(drives, currents)
+    fitted = [CUBIC_LEVELS.index(level) for level in CUBIC_FIT_LEVELS]
+    gm, g3 = cubic([drives[index] for index in fitted], [currents[index] for index in fitted])
+    return gm, g3, one_db_drive(drives, currents)
+
+
+def gm_limit(gm, g3, drive):
+    """Limit current that puts the model's 1 dB compression at the frozen stage's, or 0 for none."""
+    if drive is None:
+        progress("the frozen stage compresses less than 1 dB at -4 dBm, so the model takes no limit")
+        return 0.0
+    i_max = math.sqrt(gm ** 3 / (3 * g3)) if g3 > 0 else 0.0
+    limit = current_limit(gm, i_max, drive, g3)
+    progress(f"1 dB compression at {1e3 * drive:.4g} mV, limit {1e3 * limit:.4g} mA over a tanh of {1e3 * i_max:.4g} mA")
+    return limit
 
 
 def bias_settling(work):
@@ -106,7 +126,8 @@ def extract(work):
     work.mkdir(parents=True, exist_ok=True)
     frozen = frozen_blocks(work)
     quad = commutation(work, frozen)
-    gm_tran, g3 = third_order(work)
+    gm_tran, g3, drive_1db = third_order(work)
+    limit = gm_limit(frozen["gm_s"], g3, drive_1db)
     currents = simulate("states", work)
     for key in ("i_off_a", "i_wake_a", "i_ready_a"):
         if key not in currents:
@@ -119,6 +140,7 @@ def extract(work):
     parameters = {
         "gm_s": frozen["gm_s"],
         "g3_a_per_v3": g3,
+        "i_limit_a": limit,
         "commutation": quad,
         "r_if_ohm": frozen["r_if_ohm"],
         "f_pole_hz": frozen["f_pole_hz"],
@@ -140,6 +162,9 @@ def extract(work):
     emit("gm_ms", 1e3 * parameters["gm_s"])
     emit("gm_tran_ms", 1e3 * gm_tran)
     emit("g3_a_per_v3", g3)
+    emit("i_limit_ma", 1e3 * limit)
+    if drive_1db is not None:
+        emit("drive_1db_mv", 1e3 * drive_1db)
     emit("delivery", frozen["delivery"])
     emit("commutation", quad)
     emit("r_if_ohm", parameters["r_if_ohm"])

@@ -60,6 +60,68 @@ def cubic(amplitudes, fundamentals):
     return float(intercept), float(-slope / 0.75)
 
 
+def gm_law(gm, i_max, limit, drive, g3=0.0):
+    """Gm stage current of the model at a drive voltage, as model/moomix_model.sv computes it."""
+    drive = np.asarray(drive, dtype=float)
+    current = i_max * np.tanh(gm * drive / i_max) if i_max > 0 else drive * (gm - g3 * drive ** 2)
+    if limit > 0:
+        current = current / (1 + (current / limit) ** 4) ** 0.25
+    return current
+
+
+def law_compression_db(gm, i_max, limit, amplitude, g3=0.0, points=1024):
+    """Fundamental of the law's current against gm times the drive amplitude, in dB."""
+    phase = 2 * np.pi * np.arange(points) / points
+    fundamental = 2 * np.mean(gm_law(gm, i_max, limit, amplitude * np.cos(phase), g3) * np.cos(phase))
+    return 20 * math.log10(fundamental / (gm * amplitude))
+
+
+def one_db_drive(amplitudes, fundamentals, drop=1.0):
+    """Drive amplitude at which the fundamental falls drop dB below its share at the smallest drive.
+
+    The crossing is interpolated in dB against the drive in dB. A curve that never
+    falls that far gives None.
+    """
+    amplitudes = _finite("amplitudes", amplitudes)
+    fundamentals = _finite("fundamentals", fundamentals)
+    if amplitudes.shape != fundamentals.shape or amplitudes.size < 2:
+        raise FitError("the compression needs two levels or more, one fundamental each")
+    if np.any(amplitudes <= 0) or np.any(fundamentals <= 0) or np.any(np.diff(amplitudes) <= 0):
+        raise FitError("drive amplitudes must be positive and rise, and every fundamental positive")
+    share = fundamentals / amplitudes
+    loss = 20 * np.log10(share / share[0])
+    past = np.nonzero(loss <= -drop)[0]
+    if past.size == 0:
+        return None
+    index = past[0]
+    low, high = 20 * np.log10(amplitudes[index - 1:index + 1])
+    fraction = (loss[index - 1] + drop) / (loss[index - 1] - loss[index])
+    return float(10 ** ((low + fraction * (high - low)) / 20))
+
+
+def current_limit(gm, i_max, drive, g3=0.0, drop=1.0):
+    """Limit current at which the law compresses drop dB at the drive amplitude, or 0 when none is needed.
+
+    The tanh alone sets the third-order term, and the limit adds the sharper
+    compression that the tanh misses. A tanh that already compresses drop dB
+    there needs no limit.
+    """
+    if not (gm > 0 and drive > 0 and i_max >= 0):
+        raise FitError("gm and the drive must be positive and i_max not negative")
+    if law_compression_db(gm, i_max, 0.0, drive, g3) <= -drop:
+        return 0.0
+
+    # Bisect on a log scale, the compression easing as the limit rises
+    low, high = math.log(1e-3 * gm * drive), math.log(1e3 * gm * drive)
+    for _ in range(100):
+        middle = (low + high) / 2
+        if law_compression_db(gm, i_max, math.exp(middle), drive, g3) < -drop:
+            low = middle
+        else:
+            high = middle
+    return float(math.exp((low + high) / 2))
+
+
 def settling(time, signals, enable, final_start, levels=(0.99, 0.01)):
     """Delay and time constant of 1 - exp(-(t - enable - delay)/tau) through the slowest signal.
 

@@ -28,6 +28,7 @@ module moomix_model (
     // handle in several hundred, which made the model several times slower.
     real gm_s [1];
     real g3_a_per_v3 [1];
+    real i_limit_a [1];
     real commutation [1];
     real r_if_ohm [1];
     real f_pole_hz [1];
@@ -54,6 +55,7 @@ module moomix_model (
     real  bias [1];
     real  rf [1];
     real  gm_current [1];
+    real  limit_ratio [1];
     real  lo_difference [1];
     real  last_lo [1];
     real  crossing [1];
@@ -103,6 +105,9 @@ module moomix_model (
         // Read the parameters
         read_parameter("gm_s", gm_s[0], bad);
         read_parameter("g3_a_per_v3", g3_a_per_v3[0], bad);
+        i_limit_a[0] = 0.0;
+        if ($test$plusargs("i_limit_a="))
+            read_parameter("i_limit_a", i_limit_a[0], bad);
         read_parameter("commutation", commutation[0], bad);
         read_parameter("r_if_ohm", r_if_ohm[0], bad);
         read_parameter("f_pole_hz", f_pole_hz[0], bad);
@@ -121,6 +126,7 @@ module moomix_model (
         // Check their ranges
         require(gm_s[0] > 0.0, "gm_s must be positive", bad);
         require(commutation[0] > 0.0, "commutation must be positive", bad);
+        require(i_limit_a[0] >= 0.0, "i_limit_a must not be negative", bad);
         require(r_if_ohm[0] > 0.0, "r_if_ohm must be positive", bad);
         require(f_pole_hz[0] > 0.0, "f_pole_hz must be positive", bad);
         require(i_off_a[0] >= 0.0 && i_wake_a[0] >= 0.0 && i_ready_a[0] >= 0.0,
@@ -201,8 +207,18 @@ module moomix_model (
 
                 // i_d = b(t)*I_max*tanh(gm*v/I_max), or b(t)*(gm*v - g3*v^3) when expanding
                 rf[0] = rfin;
-                gm_current[0] = i_max[0] > 0.0 ? bias[0] * i_max[0] * $tanh(gm_s[0] * rf[0] / i_max[0])
-                                : bias[0] * rf[0] * (gm_s[0] - g3_a_per_v3[0] * rf[0] * rf[0]);
+                gm_current[0] = i_max[0] > 0.0 ? i_max[0] * $tanh(gm_s[0] * rf[0] / i_max[0])
+                                : rf[0] * (gm_s[0] - g3_a_per_v3[0] * rf[0] * rf[0]);
+
+                // i_d/(1 + (i_d/I_lim)^4)^(1/4), when a limit is given
+                // The quad's sources cut off once the RF current passes the tail
+                // current, which compresses faster than the tanh. The fourth-power
+                // limit adds that knee and leaves the tanh's third-order term for IM3.
+                if (i_limit_a[0] > 0.0) begin
+                    limit_ratio[0] = gm_current[0] * gm_current[0] / (i_limit_a[0] * i_limit_a[0]);
+                    gm_current[0] = gm_current[0] / $sqrt($sqrt(1.0 + limit_ratio[0] * limit_ratio[0]));
+                end
+                gm_current[0] = bias[0] * gm_current[0];
             end else begin
                 // Power-down, with no bias and no IF
                 enable_seen = 1'b0;

@@ -9,7 +9,7 @@ from conftest import ROOT
 
 sys.path.insert(0, str(ROOT / "model"))
 
-from fits import FitError, cubic, one_pole, settling  # noqa: E402
+from fits import FitError, cubic, current_limit, law_compression_db, one_db_drive, one_pole, settling  # noqa: E402
 
 
 def pole_response(resistance, pole, start=1e6, stop=2e9):
@@ -112,3 +112,53 @@ def test_settling_refuses_a_signal_that_never_settles():
     garbled[100] = np.inf
     with pytest.raises(FitError):
         settling(time, {"gm": garbled}, 100e-9, 2.3e-6)
+
+
+# Compression and the current limit
+
+def test_one_db_drive_of_a_known_curve():
+    amplitudes = np.array([0.01, 0.05, 0.1, 0.2])
+    fundamentals = 0.03 * amplitudes * 10 ** (np.array([0.0, -0.2, -0.5, -2.5]) / 20)
+    drive = one_db_drive(amplitudes, fundamentals)
+    assert 20 * np.log10(drive) == pytest.approx(20 * np.log10(0.1) + 6.0206 * 0.5 / 2.0, abs=1e-6)
+
+
+def test_one_db_drive_of_a_curve_that_never_compresses():
+    amplitudes = np.array([0.01, 0.1, 0.2])
+    assert one_db_drive(amplitudes, 0.03 * amplitudes) is None
+
+
+def test_one_db_drive_refuses_garbled_levels():
+    with pytest.raises(FitError):
+        one_db_drive([0.1, 0.05], [1e-3, 5e-4])
+    with pytest.raises(FitError):
+        one_db_drive([0.1, 0.2], [1e-3, float("nan")])
+
+
+def test_tanh_compresses_one_db_where_expected():
+    # tanh(x) loses 1 dB of fundamental at x = 0.7127
+    gm, i_max = 0.032, 5e-3
+    assert law_compression_db(gm, i_max, 0.0, 0.7127 * i_max / gm) == pytest.approx(-1.0, abs=0.002)
+    assert law_compression_db(gm, i_max, 0.0, 1e-4) == pytest.approx(0.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("drive", [0.08, 0.12])
+def test_current_limit_puts_the_one_db_point_at_the_drive(drive):
+    gm, i_max = 0.032, 6.6e-3
+    limit = current_limit(gm, i_max, drive)
+    assert 0 < limit < i_max
+    assert law_compression_db(gm, i_max, limit, drive) == pytest.approx(-1.0, abs=1e-6)
+    assert law_compression_db(gm, i_max, limit, drive / 2) > -0.5
+
+
+def test_current_limit_is_zero_where_the_tanh_suffices():
+    gm, i_max = 0.032, 2e-3
+    assert current_limit(gm, i_max, 0.1) == 0.0
+
+
+def test_the_limit_leaves_the_small_signal_third_order_term():
+    gm, i_max = 0.032, 6.6e-3
+    limit = current_limit(gm, i_max, 0.1)
+    drive = 0.01
+    assert law_compression_db(gm, i_max, limit, drive) == pytest.approx(law_compression_db(gm, i_max, 0.0, drive),
+                                                                         abs=2e-4)

@@ -4,10 +4,15 @@ import math
 import os
 import shutil
 import subprocess
+import sys
 
 import pytest
 
 from conftest import CASES, ROOT, figures
+
+sys.path.insert(0, str(ROOT / "model"))
+
+from fits import current_limit  # noqa: E402
 
 TYPICAL = (CASES / "model_typical.args").read_text().split()
 GM_S = 0.026
@@ -269,3 +274,24 @@ def test_a_compressing_stage_saturates_without_turning_over(tmp_path):
         assert result.returncode == 0
         levels.append(figures(result.stdout)["if1_v"])
     assert 0 < levels[0] < levels[1]
+
+
+def test_a_current_limit_sets_the_one_db_point(tmp_path):
+    drive = 0.1
+    i_max = math.sqrt(GM_S ** 3 / (3 * G3))
+    limit = current_limit(GM_S, i_max, drive)
+    gains = []
+    for amplitude in (5e-3, drive):
+        result = model_bench(tmp_path, "model_gain", "conv_gain_db", f"+amp1={amplitude}",
+                             parameters=TYPICAL + [f"+i_limit_a={limit:.9g}"])
+        assert result.returncode == 0
+        gains.append(figures(result.stdout)["conv_gain_db"])
+    print(f"limit {limit * 1e3:.3f} mA over a tanh of {i_max * 1e3:.3f} mA, gains {gains}")
+    assert gains[1] - gains[0] == pytest.approx(-1.0, abs=0.05)
+
+
+def test_a_negative_current_limit_fails(tmp_path):
+    result = model_bench(tmp_path, "model_gain", "conv_gain_db", "+amp1=7.07e-3",
+                         parameters=TYPICAL + ["+i_limit_a=-1e-3"])
+    assert result.returncode != 0
+    assert "i_limit_a must not be negative" in result.stdout + result.stderr

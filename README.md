@@ -78,7 +78,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, V
 
 ## The real-number model
 
-model/moomix_model.sv is a SystemVerilog real-number model of the macro with its pins, for the radio's system simulation and for records too long for the transistors. It holds the real sequencer RTL behind the macro's clock gate, so READY and FC follow the same counts. The Gm stage gives a current I_max tanh(gm v / I_max) from the RF pin voltage, the quad multiplies it by (pi/2) c and the sign of the LO, and a one-pole IF load R/(1 + j f/f_pole) turns it into the differential IF. The bias scales the Gm current and the IF common mode by the product of two exponential settlings after EN rises, and the supply current follows the power state (off, waking, ready).
+model/moomix_model.sv is a SystemVerilog real-number model of the macro with its pins, for the radio's system simulation and for records too long for the transistors. It holds the real sequencer RTL behind the macro's clock gate, so READY and FC follow the same counts. The Gm stage gives a current i = I_max tanh(gm v / I_max) from the RF pin voltage, limited to i / (1 + (i / I_lim)^4)^(1/4) because the quad's sources cut off once the RF current passes the tail current, the quad multiplies it by (pi/2) c and the sign of the LO, and a one-pole IF load R/(1 + j f/f_pole) turns it into the differential IF. The bias scales the Gm current and the IF common mode by the product of two exponential settlings after EN rises, and the supply current follows the power state (off, waking, ready).
 
 Every parameter comes from block simulations at the corner in use, which model/blocks.py runs through signoff's corner header and cell netlist, so the core is its extraction. The model bench (`model`) runs them at every corner, runs the model, and compares its gain at a 2 MHz IF with a transistor run of its own. The sequencer's self-checking bench (`seqbench`) runs around the model with block runs of its own at tt.
 
@@ -89,6 +89,7 @@ Every parameter comes from block simulations at the corner in use, which model/b
 | R, f_pole | .ac, the IF port's impedance with the quad frozen, fitted as one pole |
 | c | transient, LO running, a 0.1 mA test current at 2.44 GHz into SP and SN, the 10 MHz IF over Z_if and the delivery |
 | g3 | transient, quad frozen, the fundamental current at -30 to -10 dBm, fitted with a fifth-order term that is dropped |
+| I_lim | the same transient at -12 to -4 dBm too, set so that the model's fundamental falls 1 dB at the drive where the frozen stage's does |
 | supply currents | transients in each power state, off read from 0.5 us after EN falls on a woken macro |
 | bias settling | wake-up transient, one delay and time constant for the Gm stage's bias and one for the quad's |
 
