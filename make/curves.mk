@@ -17,11 +17,16 @@ POWER_CORNERS_SIM := signoff sim signoff/moomix.toml power --corner $(CURVES_COR
 
 .PHONY: compression lo-drive power-corners curves
 
+# signoff sim exits 1 when a point misses a row's limit, as the gain at -4 dBm or
+# the power at fast_hot can, although those rows hold only at -40 dBm and at tt.
+# Its status is therefore ignored, and each script refuses a run that wrote no
+# data or printed an error, because signoff sim empties its folder first.
+
 # Sweep the gain bench in input power, then the model at the same corners
 # The model's parameters are made again, so the comparison always uses the
 # core that the transistor runs used.
 compression: all
-	$(COMPRESSION_SIM)
+	-$(COMPRESSION_SIM)
 	$(MAKE) --no-print-directory model-params
 	$(MAKE) --no-print-directory model-power
 	python3 tools/compression.py $(CURVES_BUILD)/compression --csv $(CURVES_BUILD)/compression.csv \
@@ -30,14 +35,14 @@ compression: all
 
 # Sweep the gain bench in LO amplitude
 lo-drive: all
-	$(LO_DRIVE_SIM)
+	-$(LO_DRIVE_SIM)
 	python3 tools/lo_drive.py $(CURVES_BUILD)/lo_drive --csv $(CURVES_BUILD)/lo_drive.csv \
 	    --record doc/runs/lo_drive.md --command "make lo-drive" \
 	    --sweep-command "$(strip $(LO_DRIVE_SIM))" --commit "$(CURVES_COMMIT)"
 
 # Run the power bench at every corner
 power-corners: all
-	$(POWER_CORNERS_SIM)
+	-$(POWER_CORNERS_SIM)
 	python3 tools/power_corners.py $(CURVES_BUILD)/power --csv $(CURVES_BUILD)/power_corners.csv \
 	    --record doc/runs/power_corners.md --command "make power-corners" \
 	    --sweep-command "$(strip $(POWER_CORNERS_SIM))" --commit "$(CURVES_COMMIT)"

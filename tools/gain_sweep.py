@@ -150,7 +150,7 @@ def run_table(command, commit, runs, sources):
         f"| Command | `{command}` |",
         f"| Commit | {commit} |",
         f"| Transistor runs | `{runs}` |",
-        f"| Circuit | {sources}, the top, the coils and the route loads as schematics |",
+        f"| Circuit | {sources}, with the top, the coils and the route loads as schematics |",
     ]
 
 

@@ -9,7 +9,7 @@ from figures import MeasureError, emit, printed, progress, run
 from gain_sweep import CORNERS, cell_sources, describe_sources, run_table
 
 FIGURES = ("p_active_mw", "if_dc_v", "tail_headroom_v")
-CONDITIONS = re.compile(r"\*\s*run at (\S+), ([-+\d.]+) V, ([-+\d.]+) C")
+CONDITIONS = re.compile(r"\*\s*run at (\w+), ([-+\d.]+) V, ([-+\d.]+) C\b")
 
 
 def bench_run(run, corner):
@@ -37,9 +37,10 @@ def bench_run(run, corner):
     # Read the corner's supply and temperature from the deck's title
     with open(deck, errors="replace") as handle:
         match = CONDITIONS.match(handle.readline().strip())
-    if not match or match.group(1) != corner:
-        raise MeasureError(f"{deck}: the title does not give the conditions of {corner}")
+    if not match:
+        raise MeasureError(f"{deck}: the title does not give the supply and temperature")
     values = {name: found[name] for name in FIGURES}
+    values["process"] = match.group(1)
     values["vdd_v"] = float(match.group(2))
     values["temp_c"] = float(match.group(3))
     values["i_active_ma"] = values["p_active_mw"] / values["vdd_v"]
@@ -50,6 +51,7 @@ def bench_run(run, corner):
 def record(path, table, options, sources):
     corners = list(table)
     rows = [
+        ("Process", "process", "{}"),
         ("Supply (V)", "vdd_v", "{:g}"),
         ("Temperature (C)", "temp_c", "{:g}"),
         ("Active power (mW)", "p_active_mw", "{:.2f}"),
@@ -112,7 +114,8 @@ def main(argv=None):
                 writer = csv.writer(handle)
                 writer.writerow(["corner", *table[corners[0]]])
                 for corner in corners:
-                    writer.writerow([corner, *(f"{value:.6g}" for value in table[corner].values())])
+                    writer.writerow([corner, *(value if isinstance(value, str) else f"{value:.6g}"
+                                               for value in table[corner].values())])
             progress(f"wrote {options.csv}")
         if options.record:
             record(options.record, table, options, sources)
