@@ -14,6 +14,7 @@ from matplotlib.lines import Line2D
 from matplotlib.patches import Patch
 from matplotlib.ticker import FuncFormatter
 from PIL import Image
+from PIL.PngImagePlugin import PngInfo
 
 from compression import CompressionError, p1db
 from figures import MeasureError, progress, require_axis, run
@@ -34,7 +35,8 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "tab:green", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
 SIZE_LIMIT = 60_000
 FIGURE_SIZE = (6, 4)
-TALL_FIGURE_SIZE = (6, 6.5)
+TALL_FIGURE_SIZE = (6, 6)
+PALETTE_COLOURS = 128
 DPI = 100
 
 # Bench settings, as the post lines of signoff/moomix.toml give them
@@ -475,6 +477,14 @@ def png_text(path):
 
 def save(figure, path, metadata):
     figure.savefig(path, dpi=DPI, metadata=metadata)
+
+    # Store the plot with a palette, which keeps its lines and text and makes the file about a third
+    with Image.open(path) as image:
+        palette = image.convert("RGB").quantize(colors=PALETTE_COLOURS)
+    info = PngInfo()
+    for key, value in metadata.items():
+        info.add_text(key, value)
+    palette.save(path, pnginfo=info, optimize=True)
     size = check_size(path)
     text = png_text(path)
     for key, value in metadata.items():
