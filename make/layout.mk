@@ -8,7 +8,7 @@ PYTHON_EXE    ?= python3
 
 .PHONY: layout layout-png bias-layout-png
 
-layout: $(LAYOUT_BUILD)/mix_core.gds $(LAYOUT_MERGED)
+layout: $(LAYOUT_BUILD)/mix_core.gds $(LAYOUT_MERGED) $(LAYOUT_BUILD)/mix_bias.gds
 
 # Draw one block from the kit's generators
 # Each block removes only its own views and log, so blocks can be drawn in
