@@ -48,4 +48,4 @@ layout-png: $(LAYOUT_BUILD)/mix_core.gds
 	$(PYTHON_EXE) tools/layout_png.py $(LAYOUT_BUILD)/mix_core.gds doc/mix_core_layout.png
 
 bias-layout-png: $(LAYOUT_BUILD)/mix_bias.gds
-	$(PYTHON_EXE) tools/layout_png.py $(LAYOUT_BUILD)/mix_bias.gds doc/mix_bias_layout.png --width 400
+	$(PYTHON_EXE) tools/layout_png.py $(LAYOUT_BUILD)/mix_bias.gds doc/mix_bias_layout.png --width 500

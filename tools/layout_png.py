@@ -1,8 +1,8 @@
-"""Core layout picture
+"""Block layout picture
 
-This script generates doc/mix_core_layout.png from the core's GDS, so the PNG is
-never edited by hand. Run it with `make layout-png`, which uses the klayout module
-of $PYTHON_EXE.
+This script renders a block's GDS, its top cell, to the PNG in doc/, so the PNG is
+never edited by hand. Run it with `make layout-png` for the core or `make
+bias-layout-png` for the bias, which use the klayout module of $PYTHON_EXE.
 """
 
 import argparse
@@ -61,7 +61,7 @@ def render(gds, png, width):
 
 
 def main():
-    parse = argparse.ArgumentParser(description="Render the core's GDS to a PNG.")
+    parse = argparse.ArgumentParser(description="Render a block's GDS to a PNG.")
     parse.add_argument("gds")
     parse.add_argument("png")
     parse.add_argument("--width", type=int, default=700, help="image width in pixels (default 700)")

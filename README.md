@@ -63,13 +63,14 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, V
 
 | Command | What it does |
 |---|---|
-| `make all` | builds the sequencer's d_cosim library and its gate netlist, draws the core with layout/mix_core.tcl and extracts it |
+| `make all` | builds the sequencer's d_cosim library and its gate netlist, draws the core with layout/mix_core.tcl and extracts it, and draws the bias with layout/mix_bias.tcl |
 | `make sim` | runs the mixer's benches at tt in one parallel `signoff sim` call and prints their table (build/sim/spec/table.md) |
 | `make test` | runs the tests with pytest, then `signoff run` on each configuration in signoff/, keeping each log in build/logs/ |
 | `make crossings` | runs the shortest benches at the four crossings of the supply, temperature and passives ranges, outside CI (doc/runs/crossings.md) |
 | `make model-records` | makes the model's parameters at the three corners, sweeps the model against input power and IF, and runs the transistor two-tone points, outside CI (doc/runs/model_records.md) |
 | `make plots` | draws the datasheet's plots from a run's folders (`PLOTS_RUN`, default build/signoff/moomix/spec) |
 | `make layout-png` | renders doc/mix_core_layout.png from the built GDS |
+| `make bias-layout-png` | renders doc/mix_bias_layout.png from the built GDS |
 
 `make sim` took 3 minutes 54 seconds on the 8-core development machine, set by the whole-circuit system bench. It leaves out pdown, reenable, the IF offset samples and the flow, which `make test` runs.
 
@@ -95,12 +96,18 @@ mix_core (the Gm stage, the quad with its tails, the coupling and LO capacitors,
 
 Magic extracts one transistor per finger, which made every bench of the mixer about 3.5 times slower. `make layout` therefore also writes build/layout/mix_core.merged.spice, in which tools/merge_fingers.py joins the parallel fingers of each device into one multi-finger device and sums their junction areas and perimeters, keeping every parasitic capacitor. signoff matches that netlist against the schematic before it uses it. At tt the gain read 11.66 dB on the merged netlist against 11.72 dB on the per-finger one, for the same bench on an earlier cut of the core.
 
+## The drawn bias
+
+mix_bias is drawn by layout/mix_bias.tcl with the same generators and paint helpers (layout/paint.tcl) as the core. The transistors stand in rows, NMOS in a VSS tap ring and PMOS in an n-well with a VDDA tap ring, with tap strips between the rows. Each row takes its sources and drains down to metal3 tracks and its gates up to metal2 tracks, and the tracks run out to one vertical metal4 spine a net. The resistors stand in a column right of the spines and the MIM capacitors in a column at the right edge, each joined to its spine by a metal3 stub. Every port and every net that a bench reads is labelled on its spine.
+
+The VGP mirror row interleaves PV1, PV2, PA and PB about its centre with dummies at the ends, MA and MB stand in common centroid (B B A B B), and MC2 sits between mirrored halves of MC3 and MC4. PZ with PO and PBP with PTR are pairs on a shared source. Every finger keeps the schematic's finger width, because the kit's models are binned by finger width and a split into narrower fingers moves the mirror ratios. signoff/mix_bias.toml checks the bias for DRC and LVS and simulates the start-up bench on its extraction. The bias has no merged netlist, and signoff extracts its GDS for the mixer's benches.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | mix_core, mix_bias, the moomix top with coils and route loads, and moomix_system with the sequencer |
-| layout/ | the core's Magic script |
+| layout/ | the Magic scripts of the core and the bias, and the paint helpers they share |
 | crossings/ | the crossings configuration, outside CI |
 | benches/ | plain ngspice decks, the two bench rigs they include, and the bench-side copies of the core's devices |
 | model/ | the real-number model, its benches, and the block decks and scripts that make its parameters |
