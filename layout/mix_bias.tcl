@@ -62,7 +62,6 @@ proc device {kind w l nf x y nets gate} {
     set top_high [expr {$y + [lindex $top 1]}]
     if {$alternate} {
         set join_x [expr {$x + [lindex $xs end] + 0.27}]
-        set even_last [expr {$x + [finger_x $nf $l [expr {($nf - 1) / 2 * 2}]]}]
         set odd_first [expr {$x + [finger_x $nf $l 1]}]
         rect m1 [expr {$odd_first - $half}] $top_low [expr {$join_x + 0.29}] $top_high
         rect m1 [expr {$first - $half}] [expr {$y + [lindex $bottom 0]}] [expr {$join_x + 0.29}] [expr {$y + [lindex $bottom 1]}]
