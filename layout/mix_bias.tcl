@@ -305,7 +305,7 @@ set p_rows [list {
 }]
 
 # Spines, VSS and VDDA nearest the rows and the nets of resistors and capacitors last
-set spine_nets {VSS VDDA VGP VGN ENB EN FC Z NR1 X VBPR VBP VB1R VB1 VB2R VB2 SR ST SU A VLOCM}
+set spine_nets {VSS VDDA VGP VGN ENB EN FC Z NR1 X VBPR VBP VB1R VB1 VB2R VB2 SR ST SU A AZ VLOCM}
 set row_right 0
 foreach devices [concat $n_rows $p_rows] {
     set row_right [expr {max($row_right, [row_width $devices])}]
@@ -374,13 +374,14 @@ set resistors [list \
     [list RF3 0p35 34 {VBP VBPR}] \
     [list RF1 0p35 24 {VB1 VB1R}] \
     [list RF2 0p35 20 {VB2 VB2R}] \
-    [list RH 0p35 7 {SR ST}]]
+    [list RH 0p35 7 {SR ST}] \
+    [list RZ 0p69 4.2 {A AZ}]]
 set rail_low 0
 set res_floor 1.5
 set cursor $spine_right
 foreach entry $resistors {
     lassign $entry name width length nets
-    set half [expr {$width eq "1p41" ? 1.48 : 0.95}]
+    set half [expr {[string map {p .} $width] / 2.0 + 0.775}]
     set head [expr {$width eq "1p41" ? 0.655 : 0.125}]
     set x [expr {$cursor + $half}]
     set y [expr {$res_floor + $length / 2.0 + 2.86}]
@@ -403,7 +404,7 @@ foreach entry $resistors {
 }
 
 # Capacitors in one column, right-aligned so their bottom-plate strips line up on VSS
-set caps {{CF2 22 VB2} {CA 22 A} {CF3 22 VBP} {CF1 16 VB1} {CLO 16 VLOCM} {CSU 5 SU}}
+set caps {{CF2 22 VB2} {CA 22 AZ} {CF3 22 VBP} {CF1 16 VB1} {CLO 16 VLOCM} {CSU 5 SU}}
 set cap_right [expr {$cursor + 1.5 + 22 + 1.86}]
 set y_low 1.0
 foreach entry $caps {

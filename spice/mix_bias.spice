@@ -57,7 +57,7 @@ XCF2 VB2 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * The tails take Vgs(MC1)/R2 and none of the constant-gm current, which falls to about
 * 0.6 at slow_cold. Vgs tracks R2 only where process and resistors move together, so a
 * tail holds 1.12 to 1.19 mA over the three corners but spans 0.78 to 1.63 mA where they
-* cross. MC2 servoes PO until X sits at Vgs of MC1, and XCA sets the dominant pole at A.
+* cross. MC2 servoes PO until X sits at Vgs of MC1, and XCA through RZ sets the dominant pole at A.
 XPI A VGP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC1 A X VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * about 70 kohm, 10 uA
@@ -65,7 +65,10 @@ XR2 X VSS VSS sky130_fd_pr__res_high_po w=0.35 l=70
 XMC2 Z A VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPZ Z Z VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.5 l=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XPO X Z VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.5 l=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XCA A VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* RZ puts a zero near the loop's crossover, because the drawn X net carries about
+* 35 fF of wiring, which brings the pole at X down to about 60 MHz
+XRZ A AZ VSS sky130_fd_pr__res_high_po w=0.69 l=4.2
+XCA AZ VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * tail replica
 * 10 um of the tail's 480 um at its L. It carries about 30 uA instead of 1.1 mA / 48,
