@@ -375,3 +375,113 @@ block decks, while they were being built.
        pulse cannot stop the clock.
      - seqbench, which counts zero-width READY pulses and requires none in every
        wake-up from reset.
+
+Review of the landed design, and of the plan for the drawn bias
+---------------------------------------------------------------
+
+Cases X1 to X5 came from runs of the landed design on its extraction (the crossings,
+a compression sweep, a weak LO) and a reading of its datasheet. Y1, Y3, Y4, Y6 and Y7
+came from a reading of the plan for the drawn bias against the design and the
+sign-off command's documentation, partly by one reader who had no part in the plan.
+Y8 was found on the first extraction of the drawn bias. The figures in the last
+column name their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The bias comments and R5 said that the tail current holds within 3% over the
+       corners. At the crossings a tail carried 0.78 mA (ff_hot_rhigh) to 1.63 mA
+       (ss_cold_rlow), because Vgs over a poly resistor tracks only where process
+       and resistors move together.
+     - medium
+     - The true spread stands in the bias's comments, in R5 and in the datasheet:
+       1.12 to 1.19 mA a tail over the three corners, and the crossings' figures
+       from the rerun on both drawn blocks.
+     - oppoint's tail current at every corner, and the crossings record.
+   * - X2
+     - The datasheet's only compression figure was the model's input P1dB (-6.9 dBm
+       at tt), about 3 dB above the transistors'.
+     - medium
+     - ``make compression`` sweeps the gain bench in input power at the three
+       corners. The quad's sources cut off once the RF current passes the tail
+       current, so the model's Gm current now has a fourth-power limit set from the
+       frozen stage's own 1 dB point, and lands within 0.8 dB of the transistors.
+     - The compression record, the linearity plot and the model's tests.
+   * - X3
+     - A 200 mV LO costs about 2 dB of gain at fast_hot, and the datasheet gave no
+       gain against LO drive.
+     - low
+     - ``make lo-drive``, 0.2 to 0.6 V peak a side at the three corners, and a
+       datasheet plot.
+     - The LO-drive record and plot.
+   * - X4
+     - bias_startup was defined in signoff/moomix.toml, but no row used it, so CI
+       never ran it.
+     - low
+     - It is the bench of signoff/mix_bias.toml, with rows on the VBP start-up and
+       restart errors of the drawn bias.
+     - signoff/mix_bias.toml at the three corners.
+   * - X5
+     - The datasheet gave active power at tt only (8.24 mW), and fast_hot reads
+       11.25 mW.
+     - low
+     - ``make power-corners`` and the datasheet give all three corners. The
+       specification's row stays at tt.
+     - The power record.
+   * - Y1
+     - The core's layout rule removed the whole build/layout folder, so drawing one
+       block would delete the other's views, and a bias fault's copy would stop on a
+       missing core extraction.
+     - high
+     - Each block's rule removes only its own files and log, layout/paint.tcl is a
+       prerequisite of each, and one pattern rule extracts and merges either block.
+     - ``make -j all`` twice on a clean copy, and the bias faults in CI.
+   * - Y3
+     - The plan's matching groups joined devices with different gates (PTR's gate
+       is VBPR, MC1's is X), so a shared strap would short two nets.
+     - medium
+     - The VGP row holds PA, PB, PV1, PV2 and PI; MC2 sits between mirrored halves
+       of MC3 and MC4; PZ with PO and PBP with PTR are pairs, each on its own gate.
+     - LVS of mix_bias, and the bias margin with 10 mismatch samples.
+   * - Y4
+     - The release run took about 34 minutes and CI 13 to 28, before the bias was
+       drawn, with no budget for a second drawn block.
+     - high
+     - The re-enable run takes the system bench's 10 ps step (about 330 s a corner
+       instead of 530 to 730 s), and the mixer simulates the bias's merged
+       extraction. CI took 30 min 36 s, 36 s over the aim, and pdown is the next
+       run to shorten.
+     - The bench times record, from the CI run of commit 2766505.
+   * - Y6
+     - Both circuit faults patched the bias's schematic, which is no longer
+       simulated once the bias has a layout, so the run would stop instead of the
+       row failing on its figure.
+     - high
+     - Each bias fault patches the schematic and layout/mix_bias.tcl together, and
+       its build step redraws and re-extracts the bias in the copy.
+     - signoff's faults check, 4 of 4 caught in the CI run of commit 2766505.
+   * - Y7
+     - oppoint read the bias devices by name, and bias_loop drives and reads inner
+       nets, which the extraction renumbers or renames.
+     - high
+     - The bias margin comes from bench-side copies driven from the labelled bias
+       nets, checked in pairs that carry one current (row bias_copies, at most 2%).
+       Every net that a bench reads is labelled in the layout. On the schematic the
+       copies gave the same margins as the devices to within 0.01 mV at the three
+       corners, and the worst margin of 10 mismatch samples at slow_cold to within
+       2.6 mV (a copy draws its own mismatch).
+     - oppoint and bias_loop at every corner on the extraction.
+   * - Y8
+     - On the first extraction the tail-current loop peaked by 4.0 to 5.3 dB, because
+       the drawn X net carries about 34 fF and its pole fell near the crossover.
+     - high
+     - RZ, about 2.5 kohm of res_high_po, in series with the 1 pF capacitor at A.
+       The loop now peaks by at most 0.24 dB.
+     - bias_loop_peaking at every corner, and bias_loop at the crossings.

@@ -34,26 +34,27 @@ The benches also probe the core nets TP, TN, SP, SN, GP, GN, VB1, VB2, VBP, VLOC
 
 ## Results
 
-The datasheet, doc/datasheet.md, gives every figure with its conditions, the schematic and extracted figures side by side, the wake-up, the power-down figures, the model and the layout. The figures below come from the release run, `signoff run signoff/moomix.toml --release` on a clean clone of commit db863d3, with the core simulated as its drawn layout's extraction (fingers merged, every parasitic capacitor kept) and the bias, the top, the coils and the sequencer's cells as schematics. signoff labels such figures "on the schematic", because mix_bias has no layout. The corners are tt (1.5 V, 25 C), slow_cold (ss, 1.42 V, -40 C, high R and C) and fast_hot (ff, 1.58 V, 85 C, low R and C).
+The datasheet, doc/datasheet.md, gives every figure with its conditions, the wake-up, the power-down figures, the compression point, the gain against LO drive, the model and the layout. The figures below come from `signoff run signoff/moomix.toml` in the CI script (`bash .ci/run`) on a clean clone of commit 2766505, with the core and the bias both simulated as their drawn layouts' extractions (fingers merged, every parasitic capacitor kept) and the top, the coils and the sequencer's cells as schematics. The corners are tt (1.5 V, 25 C), slow_cold (ss, 1.42 V, -40 C, high R and C) and fast_hot (ff, 1.58 V, 85 C, low R and C).
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Conversion gain, 2 MHz IF (dB) | at least 6 | 11.64 | 11.52 | 12.15 |
-| S11, 2.400 to 2.4835 GHz (dB) | at most -8 | -34.4 | -24.0 | -20.3 |
-| IIP3, -30 dBm tones (dBm) | at least -8 | 3.4 | 5.2 | 1.3 |
+| Conversion gain, 2 MHz IF (dB) | at least 6 | 11.65 | 11.52 | 12.15 |
+| S11, 2.400 to 2.4835 GHz (dB) | at most -8 | -34.4 | -24.0 | -20.2 |
+| IIP3, -30 dBm tones (dBm) | at least -8 | 3.3 | 5.2 | 1.3 |
 | IF -3 dB bandwidth (MHz) | at least 60 | 212 | 177 | 276 |
-| Active power (mW) | at most 10 at tt | 8.24 | | |
-| Power-down current 0.5 us after EN falls, sequencer included (uA) | at most 5 | 0.463 | 0.428 | 0.429 |
-| Gm bias error 1 us after EN (%) | at most 2 | 0.0003 | 0.008 | 0.0001 |
-| Quad bias error 1 us after EN (%) | at most 2 | 0.022 | 0.19 | 0.010 |
-| Quad common-mode error 1 us after EN (%) | at most 2 | 0.004 | 0.008 | 0.002 |
+| Active power (mW) | at most 10 at tt | 8.23 | | |
+| Power-down current 0.5 us after EN falls, sequencer included (uA) | at most 5 | 0.465 | 0.436 | 0.431 |
+| Gm bias error 1 us after EN (%) | at most 2 | 0.0002 | 0.009 | 0.0001 |
+| Quad bias error 1 us after EN (%) | at most 2 | 0.028 | 0.48 | 0.014 |
+| Quad common-mode error 1 us after EN (%) | at most 2 | 0.005 | 0.022 | 0.003 |
 | Gain after wake-up, whole circuit with sequencer (dB) | at least 6 | 11.64 | 11.51 | 12.15 |
 | Model gain less transistor gain (dB) | -1 to 1 | 0.02 | 0.01 | 0.04 |
-| Model conversion gain (dB) | at least 6 | 11.66 | 11.53 | 12.19 |
-| Bias block alone in power-down (uA) | at most 5 | 0.37 | 0.34 | 0.37 |
+| Model conversion gain (dB) | at least 6 | 11.67 | 11.53 | 12.20 |
+| Bias block alone in power-down (uA) | at most 5 | 0.37 | 0.35 | 0.37 |
+| Tail-current loop peaking (dB) | at most 1 | 0.0 | 0.0 | 0.24 |
 | DSB noise figure, estimate (dB) | stretch, at most 12 | 9.5 | 10.9 | 8.2 |
 
-Every other row of signoff/moomix.toml is met too, and the datasheet lists them. The sequencer's benches report no failure and no unknown output, and the stock OpenROAD flow routes it with no violation and no negative slack. signoff/mix_core.toml passes DRC and LVS on the drawn core (18,598 um2). Both configurations ended in SIGNOFF PASS in their release runs (doc/runs/release.md). Four planted faults, a multiplier with unclamped gates, a multiplier resistor 2.5 times too long (two entries), a dropped quad gate strap and READY raised at the fast-charge release, are caught by signoff's faults check.
+Every other row of signoff/moomix.toml is met too, and the datasheet lists them. The sequencer's benches report no failure and no unknown output, and the stock OpenROAD flow routes it with no violation and no negative slack. signoff/mix_core.toml passes DRC and LVS on the drawn core (18,598 um2) and signoff/mix_bias.toml on the drawn bias (12,094 um2), and all three configurations ended in SIGNOFF PASS in that run. Four planted faults, a multiplier with unclamped gates, a multiplier resistor 2.5 times too long (two entries), a dropped quad gate strap and READY raised at the fast-charge release, are caught by signoff's faults check. Each bias fault edits the schematic and layout/mix_bias.tcl together and redraws the bias in signoff's copy.
 
 Nothing of the specification is pending. signoff/pending is empty, and CI prints it.
 
@@ -63,7 +64,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, V
 
 | Command | What it does |
 |---|---|
-| `make all` | builds the sequencer's d_cosim library and its gate netlist, draws the core with layout/mix_core.tcl and extracts it, and draws the bias with layout/mix_bias.tcl |
+| `make all` | builds the sequencer's d_cosim library and its gate netlist, draws the core and the bias with layout/mix_core.tcl and layout/mix_bias.tcl, and extracts each with its fingers merged |
 | `make sim` | runs the mixer's benches at tt in one parallel `signoff sim` call and prints their table (build/sim/spec/table.md) |
 | `make test` | runs the tests with pytest, then `signoff run` on each configuration in signoff/, keeping each log in build/logs/ |
 | `make crossings` | runs the shortest benches at the four crossings of the supply, temperature and passives ranges, outside CI (doc/runs/crossings.md) |
@@ -104,7 +105,7 @@ Magic extracts one transistor per finger, which made every bench of the mixer ab
 
 mix_bias is drawn by layout/mix_bias.tcl with the same generators and paint helpers (layout/paint.tcl) as the core. The transistors stand in rows, NMOS in a VSS tap ring and PMOS in an n-well with a VDDA tap ring, with tap strips between the rows. Each row takes its sources and drains down to metal3 tracks and its gates up to metal2 tracks, and the tracks run out to one vertical metal4 spine a net. The resistors stand in a column right of the spines and the MIM capacitors in a column at the right edge, each joined to its spine by a metal3 stub. Every port and every net that a bench reads is labelled on its spine.
 
-The VGP mirror row interleaves PV1, PV2, PA and PB about its centre with dummies at the ends, MA and MB stand in common centroid (B B A B B), and MC2 sits between mirrored halves of MC3 and MC4. PZ with PO and PBP with PTR are pairs on a shared source. Every finger keeps the schematic's finger width, because the kit's models are binned by finger width and a split into narrower fingers moves the mirror ratios. signoff/mix_bias.toml checks the bias for DRC and LVS and simulates the start-up bench on its extraction. The bias has no merged netlist, and signoff extracts its GDS for the mixer's benches.
+The VGP mirror row interleaves PV1, PV2, PA and PB about its centre with dummies at the ends, MA and MB stand in common centroid (B B A B B), and MC2 sits between mirrored halves of MC3 and MC4. PZ with PO and PBP with PTR are pairs on a shared source. Every finger keeps the schematic's finger width, because the kit's models are binned by finger width and a split into narrower fingers moves the mirror ratios. signoff/mix_bias.toml checks the bias for DRC and LVS and simulates its start-up bench on signoff's own extraction, one device a finger. `make layout` also writes build/layout/mix_bias.merged.spice with the fingers merged, which the mixer's benches simulate, because the per-finger form moved the bias's mirror ratios by up to 4.8% at slow_cold and fast_hot against the schematic. The 1 pF capacitor at the tail loop's dominant node sits behind RZ (about 2.5 kohm), whose zero keeps the loop stable with the wiring that the drawn X net carries.
 
 ## Layout of the repository
 
@@ -113,7 +114,7 @@ The VGP mirror row interleaves PV1, PV2, PA and PB about its centre with dummies
 | spice/ | mix_core, mix_bias, the moomix top with coils and route loads, and moomix_system with the sequencer |
 | layout/ | the Magic scripts of the core and the bias, and the paint helpers they share |
 | crossings/ | the crossings configuration, outside CI |
-| benches/ | plain ngspice decks, the two bench rigs they include, and the bench-side copies of the core's devices |
+| benches/ | plain ngspice decks, the two bench rigs they include, and the bench-side copies of the core's and the bias's devices |
 | model/ | the real-number model, its benches, and the block decks and scripts that make its parameters |
 | rtl/, tb/, flow/, make/ | sequencer, its Icarus benches, its OpenROAD flow, and the make rules |
 | tools/ | measurement scripts that the benches run after ngspice |

@@ -32,33 +32,36 @@ The corners are tt (typical, 1.5 V, 25 C), slow_cold (ss, 1.42 V, -40 C, high re
 
 ## Electrical characteristics
 
-Every figure below is from the transistors unless the source says the model. "Extracted" means that the core is simulated as its drawn layout's extraction with every parasitic capacitor, and the bias, the top, the coils and the sequencer's cells as schematics. The extracted figures come from the release run, `signoff run signoff/moomix.toml --release` on a clean clone of commit db863d3. The schematic figures come from `signoff sim signoff/moomix.toml gain s11 iip3 ifbw --schematic --corner tt,slow_cold,fast_hot` on the same circuits, so the two rows of each pair show what the layout costs. The rows whose source names a make target come from that target's own run with the same circuits, on the commit that its record names (Input compression, and Active power at every corner, among the project's recorded runs).
+Every figure below is from the transistors unless the source says the model. "Extracted" means that the core and the bias are both simulated as their drawn layouts' extractions with every parasitic capacitor, and the top, the coils and the sequencer's cells as schematics. The extracted figures come from `signoff run signoff/moomix.toml` in the CI script on a clean clone of commit 2766505. The schematic figures come from `signoff sim signoff/moomix.toml gain s11 iip3 ifbw --schematic --corner tt,slow_cold,fast_hot` on commit db863d3, before the bias was drawn and RZ was added to it, so the two rows of each pair show what the layout of the core costs. The rows whose source names a make target come from that target's own run with the same circuits, on the commit that its record names (Input compression, and Active power at every corner, among the project's recorded runs).
 
 | Figure | Condition | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|---|
-| Conversion gain, 2 MHz IF | RF pin to differential IF, -40 dBm | at least 6 dB | 11.64 | 11.52 | 12.15 | extracted |
+| Conversion gain, 2 MHz IF | RF pin to differential IF, -40 dBm | at least 6 dB | 11.65 | 11.52 | 12.15 | extracted |
 | Conversion gain, 2 MHz IF | as above | | 12.90 | 12.73 | 13.34 | schematic |
-| S11, 2.400 to 2.4835 GHz, worst | quad frozen in either state | at most -8 dB | -34.4 | -24.0 | -20.3 | extracted |
+| S11, 2.400 to 2.4835 GHz, worst | quad frozen in either state | at most -8 dB | -34.4 | -24.0 | -20.2 | extracted |
 | S11, 2.400 to 2.4835 GHz, worst | as above | | -27.5 | -22.7 | -20.5 | schematic |
-| Two-tone IIP3 | -30 dBm tones, worse side | at least -8 dBm | 3.4 | 5.2 | 1.3 | extracted |
+| Two-tone IIP3 | -30 dBm tones, worse side | at least -8 dBm | 3.3 | 5.2 | 1.3 | extracted |
 | Two-tone IIP3 | as above | | 2.2 | 2.4 | 0.2 | schematic |
 | Input 1 dB compression point (dBm) | one tone, 2 MHz IF, gain 1 dB below its value at -40 dBm | | -9.6 | -7.9 | -11.1 | extracted, make compression |
 | IF -3 dB bandwidth | 10 to 640 MHz IF ladder | at least 60 MHz | 212 | 177 | 276 | extracted |
 | IF -3 dB bandwidth | as above | | 228 | 188 | 305 | schematic |
-| Active power | LO running | at most 10 mW at tt | 8.24 | | | extracted |
+| Active power | LO running | at most 10 mW at tt | 8.23 | | | extracted |
 | IF DC level | each side | | 0.26 V | | | extracted |
-| Active power, every corner (mW) | LO running | | 8.24 | 6.79 | 11.25 | extracted, make power-corners |
-| IF DC level, every corner | mean of both sides | | 0.264 V | 0.316 V | 0.224 V | extracted, make power-corners |
+| Active power, every corner (mW) | LO running | | 8.23 | 6.78 | 11.25 | extracted, make power-corners |
+| IF DC level, every corner | mean of both sides | | 0.263 V | 0.315 V | 0.224 V | extracted, make power-corners |
 | Gain after wake-up, whole circuit with the sequencer | 100 ns after READY, 10 MHz IF | at least 6 dB | 11.64 | 11.51 | 12.15 | extracted |
-| Gain after EN re-enabled in mid wake-up | 100 ns after READY | at least 6 dB | 11.63 | 11.50 | 12.14 | extracted |
+| Gain after EN re-enabled in mid wake-up | 100 ns after READY | at least 6 dB | 11.64 | 11.51 | 12.16 | extracted |
 | DSB noise figure, estimate | .noise, quad frozen | 12 dB, stretch | 9.5 | 10.9 | 8.2 | extracted |
-| Ringdown of the RF stage | 10 ns after a current kick | at most -20 dB | -74.7 | -74.9 | -74.0 | extracted |
-| Tail-current loop peaking | closed loop in mix_bias | at most 1 dB | 0.0 | 0.0 | 0.0 | extracted |
+| Ringdown of the RF stage | 10 ns after a current kick | at most -20 dB | -74.5 | -74.5 | -73.9 | extracted |
+| Tail-current loop peaking | closed loop in mix_bias | at most 1 dB | 0.0 | 0.0 | 0.24 | extracted |
 | Saturation margin of M1, M2, the tails and the switches | LO quiet | at least 0 mV | 81 | 65 | 124 | extracted |
 | Saturation margin of the bias devices | LO quiet | at least 0 mV | 239 | 67 | 357 | extracted |
-| Saturation margins, 10 mismatch samples | core devices, bias devices | at least 0 mV | | 37 to 83, 25 to 114 | | extracted |
+| Each quad tail current (mA) | LO quiet | | 1.13 | 1.19 | 1.12 | extracted |
+| Saturation margins, 10 mismatch samples | core devices, bias devices | at least 0 mV | | 22.5 to 89, 9.5 to 118 | | extracted |
 
 The active power exceeds 10 mW at fast_hot, where the specification sets no limit, so budget your supply for 11.25 mW there.
+
+Each quad tail is set by Vgs over a res_high_po resistor, not by the constant-gm current, and holds 1.12 to 1.19 mA over the three corners. Vgs tracks the resistor only where process and resistors move together, so where they cross the tail moves much more (Crossings, among the project's recorded runs). The tightest bias margin in 10 mismatch samples at slow_cold is 9.5 mV.
 
 The DSB noise figure is an estimate from .noise with the quad frozen by DC currents into its gates, referred through the conversion gain, because ngspice has no periodic noise analysis and its devices are silent in a transient. The IIP3 rows use tones of -30 dBm at 2.450 and 2.460 GHz with the LO at 2.430 GHz. Runs with -25 dBm tones give the same IIP3 within 0.9 dB (Model records, in the project's recorded runs, section Compression and IM3).
 
@@ -117,23 +120,23 @@ These are untrimmed, from 10 fixed-seed mismatch samples at tt on the extracted 
 
 ![Fundamental, IM3 and gain against input power](plot_linearity.png)
 
-The upper panel gives the fundamental and the IM3 product at the IF against the input power per tone, with the model's lines at tt (`make model-power`) and the transistor points on the extracted core at the three corners, at -30 and -25 dBm from `make transistor-iip3` on commit 3dc5e04. The lower panel gives the conversion gain for one tone against its input power on the extracted core at the three corners from `make compression` on commit 0c99811, with the model's curve at each corner dashed and the transistors' 1 dB compression points marked. `make plots` draws it with PLOTS_MODEL_POWER, PLOTS_MODEL_CORNERS and PLOTS_COMPRESSION set to the files that these targets write (build/model/power_CORNER.csv and build/curves/compression.csv).
+The upper panel gives the fundamental and the IM3 product at the IF against the input power per tone, with the model's lines at tt (`make model-power`) and the transistor points on the extracted core at the three corners, at -30 and -25 dBm from `make transistor-iip3` on commit 3dc5e04. The lower panel gives the conversion gain for one tone against its input power on the extracted core at the three corners from `make compression` on commit 0c99811 with the bias as its schematic, with the model's curve at each corner dashed and the transistors' 1 dB compression points marked. `make plots` draws it with PLOTS_MODEL_POWER, PLOTS_MODEL_CORNERS and PLOTS_COMPRESSION set to the files that these targets write (build/model/power_CORNER.csv and build/curves/compression.csv).
 
 The input 1 dB compression point is -9.6 dBm at tt, -7.9 dBm at slow_cold and -11.1 dBm at fast_hot, where the gain has fallen 1 dB below its value at -40 dBm (Input compression, among the recorded runs). It is set by the quad's tail current. Each quad source carries its tail's DC current plus the RF current from its coupling capacitor, and once the peak RF current passes the tail current the switches cut off for part of each RF cycle and the source node is pulled down. In a run of the gain bench at -8 dBm at tt that saved the device currents (extracted core, bias as its schematic, commit 60f9b52), each source carried 1.7 mA of RF current about a tail current of 1.26 mA and was cut off for 31% of the time, so the RF current delivered to the quad fell 1.7 dB below its small-signal share. The Gm devices' combined RF current fell only 0.3 dB, and the IF nodes stayed between 0.03 and 0.49 V. The Gm stage with the quad frozen in one state compresses the same way, by 0.85 dB at -10 dBm at tt in the model bench's compression block (run by `make compression`) against 0.85 dB for the switching mixer, which is why the model takes its limit from that block. At the first point past the compression point the IF harmonics lie at least 25 dB below the fundamental, and runs of the same kind at -8 dBm read the gain over 700 to 1200 ns within 0.03 dB of the bench's 100 to 600 ns window at tt and slow_cold, so the 2 MHz measurement holds there.
 
-The model limits its Gm current to i / (1 + (i / I_lim)^4)^(1/4), with I_lim set where the frozen Gm stage compresses 1 dB, so its input 1 dB compression point is -9.3 dBm at tt, -7.1 dBm at slow_cold and -11.8 dBm at fast_hot, within 0.3, 0.8 and 0.7 dB of the transistors'. Before the limit it was -6.9, -2.2 and -10.4 dBm. The limit's lowest term is of fifth order, so it moved the model's IIP3 by 0.3 dB at most. The model's IIP3 is 2.0, 6.5 and -1.5 dBm from -30 dBm tones, 1.4 to 3.1 dB below the transistors' at tt and fast_hot and 0.5 to 1.9 dB above them at slow_cold. Use the transistor IIP3 of the table for design.
+The model limits its Gm current to i / (1 + (i / I_lim)^4)^(1/4), with I_lim set where the frozen Gm stage compresses 1 dB, so its input 1 dB compression point is -9.3 dBm at tt, -7.1 dBm at slow_cold and -11.8 dBm at fast_hot, within 0.2, 0.8 and 0.7 dB of the transistors' (`make compression` on commit 2766505, both blocks extracted). Before the limit it was -6.9, -2.2 and -10.4 dBm. The limit's lowest term is of fifth order, so it moved the model's IIP3 by 0.3 dB at most. The model's IIP3 is 2.0, 6.5 and -1.5 dBm from -30 dBm tones, 1.4 to 3.1 dB below the transistors' at tt and fast_hot and 0.5 to 1.9 dB above them at slow_cold. Use the transistor IIP3 of the table for design.
 
 ## LO drive
 
-The conversion gain changes little with the LO amplitude above the specified 400 mV peak per side and falls quickly below 300 mV, most at fast_hot. The figures come from the gain bench at -40 dBm and a 2 MHz IF on the extracted core with the bias as its schematic (`make lo-drive` on commit 3dc5e04, recorded as Conversion gain against LO drive among the project's recorded runs).
+The conversion gain changes little with the LO amplitude above the specified 400 mV peak per side and falls quickly below 300 mV, most at fast_hot. The figures come from the gain bench at -40 dBm and a 2 MHz IF on both extracted blocks (`make lo-drive` on commit 2766505, recorded as Conversion gain against LO drive among the project's recorded runs).
 
 | LO amplitude, peak per side (V) | tt (dB) | slow_cold (dB) | fast_hot (dB) |
 |---|---|---|---|
-| 0.2 | 10.40 | 10.82 | 10.04 |
-| 0.3 | 11.40 | 11.39 | 11.73 |
-| 0.4 | 11.64 | 11.52 | 12.15 |
-| 0.5 | 11.74 | 11.57 | 12.32 |
-| 0.6 | 11.80 | 11.60 | 12.41 |
+| 0.2 | 10.41 | 10.82 | 10.05 |
+| 0.3 | 11.41 | 11.39 | 11.73 |
+| 0.4 | 11.65 | 11.52 | 12.15 |
+| 0.5 | 11.75 | 11.57 | 12.32 |
+| 0.6 | 11.81 | 11.60 | 12.42 |
 
 ![Conversion gain against LO amplitude](plot_lo_drive.png)
 
@@ -151,14 +154,18 @@ model/moomix_model.sv models the macro with its pins for system simulation. Its 
 | Model IF -3 dB bandwidth (MHz) | | 200 | 165 | 244 |
 | Model IIP3 from -30 dBm tones (dBm) | | 2.0 | 6.5 | -1.5 |
 | Model input 1 dB compression point (dBm) | | -9.3 | -7.1 | -11.8 |
-| Model less transistor 1 dB compression point (dB) | | +0.3 | +0.8 | -0.7 |
+| Model less transistor 1 dB compression point (dB) | | +0.2 | +0.8 | -0.7 |
 
 The model's parameters at each corner, its sweeps and the transistor points beside them are in Model records, among the project's recorded runs.
 
 ## Layout
 
-The drawn core holds the Gm stage, the quad with its tails, the coupling and LO capacitors, the gate resistors and the IF loads, on 18,598 um2. layout/mix_core.tcl places the kit's device generators in Magic. The quad is a common-centroid array of two rows with end dummies, the tails are interleaved, and the loads and filter capacitors are mirrored. The core passes DRC in KLayout and Magic and matches its schematic in netgen (`signoff run signoff/mix_core.toml --release`, SIGNOFF PASS on commit db863d3). The coils, the bias and the sequencer are outside the drawn core.
+The drawn core holds the Gm stage, the quad with its tails, the coupling and LO capacitors, the gate resistors and the IF loads, on 18,598 um2. layout/mix_core.tcl places the kit's device generators in Magic. The quad is a common-centroid array of two rows with end dummies, the tails are interleaved, and the loads and filter capacitors are mirrored. The drawn bias holds the beta multiplier, its start-up and power-down clamps, the replicas and the filters on 12,094 um2, drawn by layout/mix_bias.tcl with the same paint helpers. Its VGP mirror row is interleaved with end dummies, MA and MB stand in common centroid, MC2 sits between mirrored halves of MC3 and MC4, and PZ with PO and PBP with PTR are pairs. Both blocks pass DRC in KLayout and Magic and match their schematics in netgen (signoff/mix_core.toml and signoff/mix_bias.toml, SIGNOFF PASS in the CI run of commit 2766505). The coils and the sequencer are outside the drawn blocks.
 
 ![Drawn core](mix_core_layout.png)
 
 The drawn core, rendered from the GDS that `make layout` builds (`make layout-png`).
+
+![Drawn bias](mix_bias_layout.png)
+
+The drawn bias, rendered from its GDS (`make bias-layout-png`). The transistor rows are on the left, NMOS below and PMOS above, each net's metal4 spine in the middle, and the resistors and MIM capacitors on the right.

@@ -76,3 +76,24 @@ At fast_hot the Gm and quad bias quantities start faster than the exponential th
 
 ## Model refused the Gm stage under the resistor fault
 The first release run's fault check found that the multiplier resistor fault did not fail model_conv_gain but stopped the model bench at tt and slow_cold. The Gm devices, biased at a sixth of their current, expand instead of compressing (g3 of -0.20 and -0.33 A/V3), and the model refused a g3 below zero, because its saturating law needs a positive one. A crash is no catch. The model now keeps the plain cubic for an expanding stage, which cannot turn over, and the fault gives a model gain of 5.86 and 5.80 dB at tt and slow_cold.
+
+## Narrow fingers in the first drawn bias
+The first cut of layout/mix_bias.tcl split PA, PB, PV1 and PV2 into 2 um fingers, PBP and PTR into 5 um fingers and MC2 into 2 um fingers, with the total widths of the schematic. At slow_cold the tail current fell 9.5% and the VBP start-up error rose to 3.5%, over the 2% limit, because the kit's models are binned by finger width and the narrower fingers moved every mirror ratio. Every finger now keeps the schematic's finger width (8 um in the VGP row with PI at 2 um, 10 um for PBP and PTR, 2.5 um for PZ and PO, 4 um for MC2).
+
+## DRC errors and a renamed cell in the first drawn bias
+The first drawn bias had MIM top-plate connections within 1.2 um of the bottom plate and 1.34 um of the MIM layer (capm.2b_a, capm.11), diffusion more than 15 um from a tap (LU.2, LU.3), a lone gate pad under the metal1 minimum area (m1.6) and a 0.02 um metal1 overlap where a pair's gate riser met its strap (m1.1). The landings moved 1.6 um out, tap strips went in between the rows, the spare pad was widened as in the core, and the riser moved onto the first top pad. Magic also named the GDS top cell after the path it was saved under ("build/layout/mix_core"), so each view is now saved from inside its own folder.
+
+## Tail-current loop peaking on the drawn bias
+On the first extraction of the drawn bias, bias_loop read 4.0 to 5.3 dB of closed-loop peaking against 0 dB on the schematic, over the 1 dB row. The X net, which runs from R2 to MC1's gate and PO's drain across the block on its own spine, carries about 34 fF of wiring, and with R2 of 70 kohm its pole fell to about 60 MHz, near the loop's crossover. Removing that wiring capacitance in a copy of the netlist removed the peaking, and scaling it showed that the pole alone was the cause. RZ (res_high_po, 0.69 um by 4.2 um, about 2.5 kohm) now sits in series with the 1 pF capacitor at A and puts a zero near the crossover. An ideal resistor swept in copies of the extracted and schematic netlists gave no peaking from 2 to 3 kohm at every corner. The drawn bias with RZ reads at most 0.24 dB.
+
+## Bias mirror ratios moved by the per-finger extraction
+With the bias simulated as signoff's extraction, one device a finger, oppoint's copies of PB and MB, which carry one branch current, disagreed by 4.8% at slow_cold and 3.4% at fast_hot, against 0.0004% at tt, and the Gm replica currents moved by 2.5 to 3.7%. The copies follow the schematic's multi-finger devices, and the kit's models give the same fingers drawn as separate devices a different current at those corners. The mixer's benches now simulate the bias's extraction with its fingers merged, as the core's, and the pair agrees within 0.06% at every corner.
+
+## Model compressed too late
+The model's Gm current took its limit from a third-order coefficient fitted below -10 dBm, so the model's input 1 dB compression point sat 2.7, 5.7 and 0.7 dB above the transistors' at tt, slow_cold and fast_hot. Device currents saved in the gain deck showed the cause: past about -10 dBm the RF current into each quad source exceeds its tail current, and the switches cut off for part of each cycle, while the Gm devices lose only 0.3 dB. A fourth-power limit on the Gm current, set from the frozen stage's own 1 dB point, brings the model within 0.8 dB. Its first fit interpolated the 1 dB point between -15 and -10 dBm, where the loss bends sharply, and came out 1.2 dB early at fast_hot, so the frozen-stage block now adds levels at -12, -9 and -7 dBm.
+
+## Power sweep stopped before its record
+`make power-corners` stopped before writing its record, because `signoff sim --corner` also judged the active-power row, which is bounded at tt only, at fast_hot (11.25 mW against 10) and exited 1. The curve targets now go on past signoff sim's status, and each script refuses a run that wrote no data or printed an error.
+
+## Planted faults timed out behind the reference run
+`signoff run signoff/moomix.toml --only faults -j 3` first runs every row without a fault as its reference, and on three cores that reference passed signoff's 60-minute limit, so all four faults ended as errors with no figure. Each fault had already failed its row in that run (bias_clamp at up to 202 uA, the resistor fault at 5.49 dB of gain and 5.48 dB of model gain at slow_cold). The faults are judged in the whole run of each configuration on every core, where the spec check is the reference.

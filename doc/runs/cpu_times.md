@@ -46,3 +46,39 @@ The release run of commit db863d3 (`signoff run signoff/moomix.toml --release` o
 | reenable | 729 | 464 | 681 |
 | startup | 78 | 75 | 79 |
 | noise | 56 | 57 | 55 |
+
+## Both blocks drawn
+
+These times come from the CI script (`CI=true bash .ci/run`) on a clean clone of commit 2766505 on the 8-core development machine, with nothing else running. The core and the bias were both simulated as their merged extractions. The bench times were read from the file times of the run folders of moomix's spec check, as above, and the eight cores were busy for most of it.
+
+| Step | Time |
+|---|---|
+| Whole CI script | 30 min 36 s wall, 152 CPU minutes |
+| Package install, `make clean` and `make all` (both blocks drawn and extracted) | about 1 min |
+| pytest, 266 tests | 127 s |
+| signoff/mix_bias.toml (DRC, LVS, pex, bias_startup at three corners) | under 30 s |
+| signoff/mix_core.toml (DRC, LVS, pex, core_s11 at three corners, layout fault) | under 40 s |
+| signoff/moomix.toml, spec check | 1,189 s |
+| signoff/moomix.toml, four planted faults with their redraws | 455 s |
+
+| Bench | tt (s) | slow_cold (s) | fast_hot (s) |
+|---|---|---|---|
+| pdown | 640 | 529 | 653 |
+| reenable, 10 ps step | 332 | 316 | 332 |
+| model | 226 | 227 | 289 |
+| system | 289 | 254 | 266 |
+| iip3 | 224 | 226 | 210 |
+| ifbw | 190 | 216 | 207 |
+| gain | 117 | 115 | 121 |
+| s11 | 93 | 83 | 75 |
+| noise | 59 | 66 | 55 |
+| startup | 55 | 43 | 62 |
+| leakage | 44 | 42 | 50 |
+| power | 22 | | |
+| ringdown | 14 | 17 | 21 |
+| bias_loop, bias_pdown, oppoint | 1 to 4 | 1 to 4 | 1 to 4 |
+| mismatch, each of 10 samples at tt | 67 to 88 | | |
+| seqbench (no corner) | 131 | | |
+| flow (no corner) | 127 | | |
+
+The re-enable run took a 4 ps step before this run and about 530 to 730 s a corner. It now takes the 10 ps step of the system bench, and its gain at tt read 11.639 dB against 11.63 dB with 4 ps. Drawing the bias added about 40% to a power run at tt, one device a finger (35 s against 25 s), which is why the mixer's benches simulate its merged extraction. The whole CI script is 36 s over its 30-minute aim. The spec check is bound by CPU time (152 CPU minutes on 8 cores), and pdown's LO bursts, at about 30 CPU minutes over its three corners, are the largest share left to shorten.

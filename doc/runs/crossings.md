@@ -25,7 +25,36 @@ signoff sim -j 1 crossings/crossings.toml BENCH --corner CORNER --samples 0 --ou
 
 and crossings/run_bench.sh prints its figures and row verdicts as it ends. A run fails loudly, with the signoff output and the last lines of the ngspice and post logs, when its bench fails or misses a row. The active-power row is bounded at tt alone, so a miss of it at a crossing is printed and not judged. `--samples 0` leaves out the mismatch rows of the included configuration. All the figures are collected in build/crossings/figures.csv.
 
-## The recorded run
+## The run on both drawn blocks
+
+This run is of commit 2766505, with `make crossings` from the project root on the 8-core development machine, while the curve targets shared the machine. The core and the bias are both simulated as their drawn layouts' merged extractions (build/layout/mix_core.merged.spice and build/layout/mix_bias.merged.spice), and the top and the sequencer's cells as schematics, so every figure below comes from the extracted blocks. All 32 runs passed, and every row held at every crossing except the active-power row, which is bounded at tt alone and is printed here only.
+
+| Figure | Bench | Limit | ss_cold_high | ff_hot_low | ss_cold_rlow | ff_hot_rhigh |
+|---|---|---|---|---|---|---|
+| Conversion gain, 2 MHz IF (dB) | gain | at least 6 | 12.39 | 11.29 | 11.22 | 12.36 |
+| S11, 2.400 to 2.4835 GHz (dB) | s11 | at most -8 | -31.1 | -25.4 | -29.4 | -34.6 |
+| IIP3, -30 dBm tones (dBm) | iip3 | at least -8 | 4.57 | 1.81 | 7.07 | -0.56 |
+| Active power (mW) | power | at most 10, at tt only | 7.87 | 9.43 | 9.11 | 8.13 |
+| Gm bias error 1 us after EN (%) | startup | at most 2 | 0.0021 | 0.00004 | 0.00006 | 0.0045 |
+| Quad bias error 1 us after EN (%) | startup | at most 2 | 0.12 | 0.0072 | 0.0001 | 0.67 |
+| Quad common-mode error 1 us after EN (%) | startup | at most 2 | 0.017 | 0.0016 | 0.00001 | 0.67 |
+| Bias block alone, VBP start-up and restart error (%) | bias_startup | at most 2 | 0.12, 0.12 | 0.0060, 0.0059 | 0.0010, 0.0010 | 0.66, 0.66 |
+| Tail-current loop peaking (dB) | bias_loop | at most 1 | 0.0 | 0.14 | 0.08 | 0.0 |
+| Saturation margin of M1, M2, the tails and the switches, LO quiet (mV) | oppoint | at least 0 | 79.1 | 106.1 | 45.9 | 136.0 |
+| Saturation margin of the bias devices, LO quiet (mV) | oppoint | at least 0 | 228.7 | 207.9 | 26.1 | 421.5 |
+| Bias device copies, worst pair difference (%) | oppoint | at most 2 | 0.031 | 0.059 | 0.033 | 0.079 |
+
+| Figure | Bench | ss_cold_high | ff_hot_low | ss_cold_rlow | ff_hot_rhigh |
+|---|---|---|---|---|---|
+| Each tail (mA) | oppoint | 1.17 | 1.14 | 1.63 | 0.78 |
+| Tail headroom VDDA less SP, LO running (V) | power | 0.396 | 0.406 | 0.355 | 0.438 |
+| IF common mode, LO running (V) | power | 0.308 | 0.229 | 0.318 | 0.214 |
+| VB1, VBP, VLOCM (V) | oppoint | 0.817, 0.409, 0.310 | 0.729, 0.535, 0.509 | 0.834, 0.221, 0.120 | 0.702, 0.730, 0.729 |
+| Power-down current of bias and core, no sequencer (uA) | bias_startup | 0.34 | 0.37 | 0.29 | 0.46 |
+
+Each tail carries 1.12 to 1.19 mA over the three CI corners (oppoint in the CI run of commit 2766505) but 0.78 to 1.63 mA at the crossings, because the tail current is Vgs over a res_high_po resistor and the two track only where process and resistors move together. The high-resistance crossing ff_hot_rhigh gives the lowest tail current and with it the lowest IIP3 (-0.56 dBm), and the low-resistance crossing ss_cold_rlow gives the tightest headroom (bias margin 26 mV, core 46 mV). RZ, which the drawn bias added to the tail-current loop, keeps the loop's peaking at 0.14 dB or less at every crossing.
+
+## Earlier run on the drawn core
 
 This run is of the design with the resized tails and switches (commit 43dc668 and the bench changes after it), with `make crossings` from the project root on the development machine. The core is simulated as its drawn layout's extraction with merged fingers (build/layout/mix_core.merged.spice), and the bias, the top and the sequencer's cells as schematics, so every figure below comes from the extracted core. The sequencer rig in the working tree already carried the series resistors at the co-simulation's output bridges.
 

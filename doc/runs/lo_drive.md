@@ -7,9 +7,9 @@ The LO drives the quad gates through their coupling capacitors from a differenti
 | Item | Value |
 |---|---|
 | Command | `make lo-drive` |
-| Commit | 3dc5e04 |
-| Transistor runs | `signoff sim signoff/moomix.toml gain --corner tt,slow_cold,fast_hot --at lo_amp=0.2,0.3,0.4,0.5,0.6 -j 3 --out build/curves/lo_drive` |
-| Circuit | mix_core from its extracted layout and mix_bias as its schematic, with the top, the coils and the route loads as schematics |
+| Commit | 2766505, with only documents changed in the work tree |
+| Transistor runs | `signoff sim signoff/moomix.toml gain --corner tt,slow_cold,fast_hot --at lo_amp=0.2,0.3,0.4,0.5,0.6 -j 2 --out build/curves/lo_drive` |
+| Circuit | mix_core from its extracted layout and mix_bias from its extracted layout, with the top, the coils and the route loads as schematics |
 
 You can repeat every figure here with `make lo-drive`, which writes this record again.
 
@@ -17,11 +17,11 @@ You can repeat every figure here with `make lo-drive`, which writes this record 
 
 | LO amplitude, peak per side (V) | tt (dB) | slow_cold (dB) | fast_hot (dB) |
 |---|---|---|---|
-| 0.2 | 10.40 | 10.82 | 10.04 |
-| 0.3 | 11.40 | 11.39 | 11.73 |
-| 0.4 | 11.64 | 11.52 | 12.15 |
-| 0.5 | 11.74 | 11.57 | 12.32 |
-| 0.6 | 11.80 | 11.60 | 12.41 |
+| 0.2 | 10.41 | 10.82 | 10.05 |
+| 0.3 | 11.41 | 11.39 | 11.73 |
+| 0.4 | 11.65 | 11.52 | 12.15 |
+| 0.5 | 11.75 | 11.57 | 12.32 |
+| 0.6 | 11.81 | 11.60 | 12.42 |
 
 ## Change from the gain at 0.4 V
 
