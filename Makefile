@@ -8,7 +8,7 @@ PYTHON  ?= python3
 
 .PHONY: all sim test pytest signoff clean
 
-all: seq-lib seq-gates layout
+all: seq-lib seq-gates logic layout
 
 include make/logic.mk
 include make/seqgates.mk

@@ -1,18 +1,29 @@
-# mix_seq on sky130hd
+# mix_logic on sky130hd
 
-export DESIGN_NAME     = mix_seq
-export DESIGN_NICKNAME = mix_seq
+export DESIGN_NAME     = mix_logic
+export DESIGN_NICKNAME = mix_logic
 export PLATFORM        = sky130hd
 
-export VERILOG_FILES = $(MIX_SEQ_ROOT)/rtl/mix_seq.sv
-export SDC_FILE      = $(MIX_SEQ_ROOT)/flow/mix_seq.sdc
-export MIX_SEQ_SDC   = $(MIX_SEQ_ROOT)/flow/mix_seq.sdc
+# Take the sources from the project root, where the flow is started
+LOGIC_ROOT ?= .
+
+export VERILOG_FILES = $(LOGIC_ROOT)/rtl/mix_logic.sv $(LOGIC_ROOT)/rtl/mix_seq.sv
+export SDC_FILE      = $(LOGIC_ROOT)/flow/mix_logic.sdc
+export LOGIC_SDC     = $(LOGIC_ROOT)/flow/mix_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-export DIE_AREA  = 0 0 60 60
-export CORE_AREA = 5.52 5.44 54.28 54.4
+# Size the die for both supply straps
+# The platform's met4 and met5 pitches (27.14 and 27.2 um) put the VDD straps
+# about 27 um from the core's corner, so a smaller core loses VDD on both layers.
+export DIE_AREA  = 0 0 35 35
+export CORE_AREA = 2.76 2.72 32.2 32.64
 export PLACE_DENSITY = 0.4
 export NUM_CORES = 2
+
+# Keep the boundary cells and the pins as drawn
+export PRE_FLOORPLAN_TCL = $(LOGIC_ROOT)/flow/dont_touch.tcl
+export IO_CONSTRAINTS    = $(LOGIC_ROOT)/flow/pins.tcl
+export DONT_BUFFER_PORTS = 1
 
 # Repair both Liberty corners that bracket the supply
 LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
@@ -24,4 +35,4 @@ export SETUP_SLACK_MARGIN = 0.1
 
 # Repair timing after the tree with the SDC read again
 export SKIP_CTS_REPAIR_TIMING = 1
-export POST_CTS_TCL = $(MIX_SEQ_ROOT)/flow/post_cts.tcl
+export POST_CTS_TCL = $(LOGIC_ROOT)/flow/post_cts.tcl

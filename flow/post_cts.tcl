@@ -1,7 +1,7 @@
 # Repair after the clock tree
 
 set ::clock_tree_built 1
-read_sdc $::env(MIX_SEQ_SDC)
+read_sdc $::env(LOGIC_SDC)
 estimate_parasitics -placement
 repair_timing_helper
 detailed_placement

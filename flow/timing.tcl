@@ -1,4 +1,4 @@
-# mix_seq sign-off timing at one Liberty corner
+# mix_logic sign-off timing at one Liberty corner
 
 read_db $::env(TIMING_ODB)
 read_liberty $::env(TIMING_LIB)

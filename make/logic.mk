@@ -6,7 +6,7 @@ SEQ_BUILD  := build/seq
 SEQ_LIB    := $(SEQ_BUILD)/mix_seq_cosim.so
 VLNGGEN    := /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: seq-lib seq-bench seq-reset seq-flow seq-clean
+.PHONY: seq-lib seq-bench seq-reset seq-clean logic logic-lvs
 
 seq-lib: $(SEQ_LIB)
 
@@ -35,8 +35,49 @@ seq-bench:
 seq-reset:
 	tb/icarus.sh seq_reset unknown_outputs
 
-seq-flow:
-	flow/mix_seq_flow.sh
-
 seq-clean:
 	rm -rf $(SEQ_BUILD)
+
+# Logic block through the OpenROAD flow
+
+LOGIC_BUILD   := build/logic
+LOGIC_RESULTS := $(LOGIC_BUILD)/flow/results/sky130hd/mix_logic/base
+LOGIC_GDS     := $(LOGIC_BUILD)/mix_logic.gds
+LOGIC_SPICE   := $(LOGIC_BUILD)/mix_logic.spice
+LOGIC_KIT     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+LOGIC_SOURCES := rtl/mix_logic.sv $(SEQ_RTL) flow/config.mk flow/mix_logic.sdc flow/dont_touch.tcl \
+                 flow/pins.tcl flow/post_cts.tcl flow/timing.tcl flow/mix_logic_flow.sh
+
+logic: $(LOGIC_GDS) $(LOGIC_SPICE)
+
+# Flow the block, then take its layout and netlist
+# The LVS netlist is the flow's CDL with the cells that hold no device left
+# out, ports in the order clk en fc ready VDD VSS.
+$(LOGIC_GDS) $(LOGIC_SPICE) &: $(LOGIC_SOURCES) tools/cdl_spice.py
+	@echo "logic: flowing mix_logic into $(LOGIC_BUILD)"
+	rm -rf $(LOGIC_BUILD)
+	flow/mix_logic_flow.sh $(LOGIC_BUILD)
+	cp $(LOGIC_RESULTS)/6_final.gds $(LOGIC_GDS)
+	python3 tools/cdl_spice.py $(LOGIC_RESULTS)/6_final.cdl $(LOGIC_SPICE) \
+	    --kit $(LOGIC_KIT) --top mix_logic --ports clk en fc ready VDD VSS
+	test -s $(LOGIC_GDS) && test -s $(LOGIC_SPICE)
+	@echo "logic: wrote $(LOGIC_GDS) and $(LOGIC_SPICE)"
+
+# Match the layout against the netlist
+# Magic extracts the GDS flat and netgen compares it with the netlist on the
+# kit's cell netlists. netgen exits 0 on a mismatch, so its report is read.
+LOGIC_LVS := $(LOGIC_BUILD)/lvs
+
+logic-lvs: $(LOGIC_GDS) $(LOGIC_SPICE)
+	@echo "logic-lvs: extracting $(LOGIC_GDS)"
+	rm -rf $(LOGIC_LVS)
+	mkdir -p $(LOGIC_LVS)
+	cd $(LOGIC_LVS) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    ../../../flow/extract.tcl > extract.log 2>&1
+	test -s $(LOGIC_LVS)/mix_logic_extracted.spice || { tail -20 $(LOGIC_LVS)/extract.log; exit 1; }
+	@echo "logic-lvs: comparing with $(LOGIC_SPICE)"
+	cd $(LOGIC_LVS) && netgen -batch source ../../../flow/lvs.tcl > lvs.log 2>&1
+	grep -q "Cell pin lists are equivalent" $(LOGIC_LVS)/mix_logic_lvs.report \
+	    && grep -q "Final result: Circuits match uniquely" $(LOGIC_LVS)/mix_logic_lvs.report \
+	    || { tail -40 $(LOGIC_LVS)/lvs.log; echo "logic-lvs: the layout does not match"; exit 1; }
+	@echo "logic-lvs: the layout matches the netlist"

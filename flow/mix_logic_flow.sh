@@ -1,28 +1,39 @@
 #!/bin/sh
-# mix_seq through the OpenROAD flow
+# mix_logic through the OpenROAD flow
+# Usage: flow/mix_logic_flow.sh [FOLDER], the run folder under signoff or build/logic otherwise
 set -eu
 
 cd "$(dirname "$0")/.."
-root=$(pwd)
-base="${SIGNOFF_DIR:-build/seq}"
-mkdir -p "$base"
-work="$(cd "$base" && pwd)/flow"
+base="${1:-${SIGNOFF_DIR:-build/logic}}"
+work="$base/flow"
 lib_dir="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib"
-results="$work/results/sky130hd/mix_seq/base"
-logs="$work/logs/sky130hd/mix_seq/base"
+results="$work/results/sky130hd/mix_logic/base"
+logs="$work/logs/sky130hd/mix_logic/base"
 
 # Run the flow from a clean folder
-# Under signoff the flow works in the run folder, so runs never share one.
+# The flow is started from the project root with its own Makefile named, so
+# every path it is given stays relative to the root. Under signoff the flow
+# works in the run folder, so runs never share one.
 echo "flow: running the OpenROAD flow in $work"
 rm -rf "$work"
 mkdir -p "$work"
-if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" \
-        WORK_HOME="$work" MIX_SEQ_ROOT="$root" finish > "$work/flow.log" 2>&1; then
+orfs() {
+    make --file="$FLOW_HOME/Makefile" DESIGN_CONFIG=flow/config.mk WORK_HOME="$work" "$@"
+}
+if ! orfs finish > "$work/flow.log" 2>&1; then
     tail -30 "$work/flow.log"
     echo "flow: the flow failed, see $work/flow.log" >&2
     exit 1
 fi
-for file in 6_final.odb 6_final.sdc 6_final.spef; do
+
+# Write the CDL netlist
+echo "flow: writing the CDL netlist"
+if ! orfs "$results/6_final.cdl" > "$work/cdl.log" 2>&1; then
+    tail -20 "$work/cdl.log"
+    echo "flow: write_cdl failed, see $work/cdl.log" >&2
+    exit 1
+fi
+for file in 6_final.odb 6_final.sdc 6_final.spef 6_final.gds 6_final.cdl; do
     test -s "$results/$file" || { echo "flow: $file missing" >&2; exit 1; }
 done
 

@@ -15,6 +15,7 @@ The other files are written by hand for the tests, with round numbers that give 
 |---|---|
 | fingers.spice | test_merge_fingers.py |
 | gates_two_cells.json, gates_garbled.json, gates_kit.spice | test_gates_spice.py |
+| cdl_pair.cdl, cdl_kit.spice | test_cdl_spice.py |
 | model_typical.args, tone_case.sv | test_model_sv.py |
 | plots_power.csv, plots_power_no_im3.csv, plots_startup_no_ready.dat, plots_run/ | test_datasheet_plots.py |
 | seqsum/ | test_with_sequencer.py |
