@@ -54,7 +54,7 @@ The datasheet, doc/datasheet.md, gives every figure with its conditions, the wak
 | Tail-current loop peaking (dB) | at most 1 | 0.0 | 0.0 | 0.24 |
 | DSB noise figure, estimate (dB) | stretch, at most 12 | 9.5 | 10.9 | 8.2 |
 
-Every other row of signoff/moomix.toml is met too, and the datasheet lists them. The sequencer's benches report no failure and no unknown output, and the stock OpenROAD flow routes it with no violation and no negative slack. signoff/mix_core.toml passes DRC and LVS on the drawn core (18,598 um2) and signoff/mix_bias.toml on the drawn bias (12,094 um2), and all three configurations ended in SIGNOFF PASS in that run. Four planted faults, a multiplier with unclamped gates, a multiplier resistor 2.5 times too long (two entries), a dropped quad gate strap and READY raised at the fast-charge release, are caught by signoff's faults check. Each bias fault edits the schematic and layout/mix_bias.tcl together and redraws the bias in signoff's copy.
+Every other row of signoff/moomix.toml is met too, and the datasheet lists them. The sequencer's benches report no failure and no unknown output, and the stock OpenROAD flow routed it (mix_seq alone at that commit) with no violation and no negative slack. signoff/mix_core.toml passes DRC and LVS on the drawn core (18,598 um2) and signoff/mix_bias.toml on the drawn bias (12,094 um2), and all three configurations ended in SIGNOFF PASS in that run. Four planted faults, a multiplier with unclamped gates, a multiplier resistor 2.5 times too long (two entries), a dropped quad gate strap and READY raised at the fast-charge release, are caught by signoff's faults check. Each bias fault edits the schematic and layout/mix_bias.tcl together and redraws the bias in signoff's copy.
 
 Nothing of the specification is pending. signoff/pending is empty, and CI prints it.
 
@@ -64,7 +64,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, V
 
 | Command | What it does |
 |---|---|
-| `make all` | builds the sequencer's d_cosim library and its gate netlist, draws the core and the bias with layout/mix_core.tcl and layout/mix_bias.tcl, and extracts each with its fingers merged |
+| `make all` | builds the sequencer's d_cosim library and its gate netlist, runs the logic block through the OpenROAD flow (`make logic`), draws the core and the bias with layout/mix_core.tcl and layout/mix_bias.tcl, and extracts each with its fingers merged |
 | `make sim` | runs the mixer's benches at tt in one parallel `signoff sim` call and prints their table (build/sim/spec/table.md) |
 | `make test` | runs the tests with pytest, then `signoff run` on each configuration in signoff/, keeping each log in build/logs/ |
 | `make crossings` | runs the shortest benches at the four crossings of the supply, temperature and passives ranges, outside CI (doc/runs/crossings.md) |
@@ -72,6 +72,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, V
 | `make compression` | sweeps the gain bench in input power at the three corners, makes the model's parameters and power sweeps again, and writes the compression points, outside CI (doc/runs/compression.md) |
 | `make lo-drive` | sweeps the gain bench in LO amplitude at the three corners, outside CI (doc/runs/lo_drive.md) |
 | `make power-corners` | runs the power bench at the three corners, outside CI (doc/runs/power_corners.md) |
+| `make logic-lvs` | extracts the logic block's GDS in Magic and matches it against its netlist in netgen |
 | `make plots` | draws the datasheet's plots from a run's folders (`PLOTS_RUN`, default build/signoff/moomix/spec) |
 | `make layout-png` | renders doc/mix_core_layout.png from the built GDS |
 | `make bias-layout-png` | renders doc/mix_bias_layout.png from the built GDS |
@@ -107,6 +108,42 @@ mix_bias is drawn by layout/mix_bias.tcl with the same generators and paint help
 
 The VGP mirror row interleaves PV1, PV2, PA and PB about its centre with dummies at the ends, MA and MB stand in common centroid (B B A B B), and MC2 sits between mirrored halves of MC3 and MC4. PZ with PO and PBP with PTR are pairs on a shared source. Every finger keeps the schematic's finger width, because the kit's models are binned by finger width and a split into narrower fingers moves the mirror ratios. signoff/mix_bias.toml checks the bias for DRC and LVS and simulates its start-up bench on signoff's own extraction, one device a finger. `make layout` also writes build/layout/mix_bias.merged.spice with the fingers merged, which the mixer's benches simulate, because the per-finger form moved the bias's mirror ratios by up to 4.8% at slow_cold and fast_hot against the schematic. The 1 pF capacitor at the tail loop's dominant node sits behind RZ (about 2.5 kohm), whose zero keeps the loop stable with the wiring that the drawn X net carries.
 
+## The logic block
+
+mix_logic (rtl/mix_logic.sv) holds the sequencer and the six kit cells that stand between it and the analog top in spice/moomix_system.spice. They keep the schematic's instance names and nets (xbuf_en, xgate_enable, xclock_enable, xgate, xbuf_fc and xbuf_ready), so the drawn logic is the logic that the benches simulate. `make logic` runs the block through the stock OpenROAD flow on sky130hd (flow/config.mk, slang front end) in build/logic/flow and writes two files:
+
+| File | Contents |
+|---|---|
+| build/logic/mix_logic.gds | the flow's 6_final.gds |
+| build/logic/mix_logic.spice | the LVS netlist, subcircuit mix_logic with ports clk en fc ready VDD VSS |
+
+flow/dont_touch.tcl marks the six boundary cells dont_touch ahead of the floorplan, so no resizing, buffering or removal step changes them, and the ports are not buffered. It connects their supply pins first, because ORFS's global_connect skips a dont_touch instance. The layout therefore contains the boundary cells, the sequencer's gates with one hold buffer, a clock tree of three buffers on the gated clock, taps and fill. The sky130hd platform places no decap cells. The timing is checked at ss_n40C_1v40 and ff_n40C_1v65 with a 5% derate (flow/timing.tcl), and the clock reaches the flops through xclock_enable and the xgate clock gate.
+
+The die is 35 x 35 um, with the core from (2.76, 2.72) to (32.2, 32.64) um. The platform's PDN draws met1 rails and one met4 and one met5 strap a net, and a smaller core would lose the VDD straps. The met5 straps are the supply pins, which a Magic script can strap to. Coordinates are in um from the die's lower left corner.
+
+| Pin | Layer | Centre x, y | Size x by y |
+|---|---|---|---|
+| fc | met2 | 9.89, 0.5 | 0.28 by 1.0 |
+| en | met2 | 14.95, 0.5 | 0.28 by 1.0 |
+| clk | met2 | 20.01, 0.5 | 0.28 by 1.0 |
+| ready | met2 | 25.07, 0.5 | 0.28 by 1.0 |
+| VDD | met5 strap | 17.48, 29.92 | 29.44 by 1.6 |
+| VSS | met5 strap | 17.48, 16.32 | 29.44 by 1.6 |
+
+The met4 straps run from y = 5.2 to 32.88 um for VDD (x from 29.1 to 30.7 um) and from y = 2.48 to 30.16 um for VSS (x from 15.53 to 17.13 um), joined to the met5 straps by vias. Magic reads the GDS's pin shapes (datatype 16) as metal and its labels as the ports clk, en, fc, ready, VDD and VSS.
+
+The LVS netlist is the flow's CDL (ORFS's 6_final.cdl target, written by write_cdl) turned by tools/cdl_spice.py into X lines of kit cells, with the tap cells left out because they hold no device. It holds no copy of a kit cell's subcircuit, so you include the kit's sky130_fd_sc_hd.spice beside it. `make logic-lvs` extracts the GDS flat in Magic and compares it in netgen, with the kit's setup file, against the netlist on the kit's cell netlists.
+
+The figures below come from `signoff sim signoff/moomix.toml flow --out build/flowcheck` on commit 056085f, which runs flow/mix_logic_flow.sh on the routed layout with its extracted parasitics. The slacks are the worse of the two Liberty corners. `make logic` and `make logic-lvs` on the same commit gave the same figures, 50 cells in the netlist, and a unique match in netgen.
+
+| Figure | Limit | Value |
+|---|---|---|
+| Route violations (DRC and antenna) | 0 | 0 |
+| Setup slack (ns) | at least 0 | 16.99 |
+| Hold slack (ns) | at least 0 | 0.208 |
+
+The flow took 74 s of wall time and 87 s of CPU time (`/usr/bin/time make logic`, 2 flow threads), and `make logic-lvs` took 2 s.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -116,7 +153,7 @@ The VGP mirror row interleaves PV1, PV2, PA and PB about its centre with dummies
 | crossings/ | the crossings configuration, outside CI |
 | benches/ | plain ngspice decks, the two bench rigs they include, and the bench-side copies of the core's and the bias's devices |
 | model/ | the real-number model, its benches, and the block decks and scripts that make its parameters |
-| rtl/, tb/, flow/, make/ | sequencer, its Icarus benches, its OpenROAD flow, and the make rules |
+| rtl/, tb/, flow/, make/ | sequencer and logic block, the sequencer's Icarus benches, the logic block's OpenROAD flow, and the make rules |
 | tools/ | measurement scripts that the benches run after ngspice |
 | tests/ | tests of tools/, the small decks and data they use, and the planted faults |
 | signoff/ | the configurations, the locked limits and the pending list |

@@ -33,6 +33,7 @@ Linear interpolation loses about (2 pi f dt)^2 / 12 of a tone's amplitude, so ca
 | wrdata.py | `python3 tools/wrdata.py FILE...` | any | a summary line a file |
 | with_sequencer.py | `python3 tools/with_sequencer.py benches/pdown.sp --add i_pd_ua:ua` | the deck's figures | the deck's figures, each added one with the sequencer's current, macro_FIGURE and seq_leak_na |
 | gates_spice.py | `python3 tools/gates_spice.py GATES.json GATES.spice --top mix_seq --name mix_seq_gates --kit KIT.spice` | Yosys JSON | the gate netlist as a SPICE subcircuit of kit cells |
+| cdl_spice.py | `python3 tools/cdl_spice.py 6_final.cdl mix_logic.spice --kit KIT.spice --top mix_logic --ports clk en fc ready VDD VSS` | the flow's CDL netlist | the logic block's LVS netlist as a SPICE subcircuit of kit cells |
 | datasheet_plots.py | `make plots` | a run's folders | the datasheet's PNG plots |
 | compression.py | `python3 tools/compression.py build/curves/compression --csv build/curves/compression.csv` | a `signoff sim` sweep of prf1 on the gain bench | p1db_dbm_CORNER, model_p1db_dbm_CORNER |
 | lo_drive.py | `python3 tools/lo_drive.py build/curves/lo_drive --csv build/curves/lo_drive.csv` | a `signoff sim` sweep of lo_amp on the gain bench | gain_db_CORNER_MVmv |
@@ -69,6 +70,10 @@ pdown runs under this script as a command bench, because the sequencer's gate ne
 ### gates_spice.py
 
 The script reads the Yosys JSON netlist of the sequencer (make seq-gates) and writes one subcircuit that instantiates the kit cells with the pin order of the kit's own SPICE subcircuits, VPWR and VPB on VDD and VGND and VNB on VSS. It fails on a cell that the kit file lacks, a pin left unconnected, or a garbled file.
+
+### cdl_spice.py
+
+`make logic` runs this script on the CDL netlist that OpenROAD's write_cdl writes at the end of the logic block's flow. The script keeps the X line of every cell whose kit subcircuit holds a device, leaves out the tap and fill cells, and writes the ports in the order given, which must be the CDL's ports. Net and instance names are made SPICE-safe (`xseq.count\[3\]` becomes `xseq_count_3`), and an instance whose name does not begin with x gets one. The script fails on a cell that the kit file lacks, a cell with the wrong number of nodes, two names that become one, or a garbled file.
 
 ### compression.py, lo_drive.py and power_corners.py
 
