@@ -5,9 +5,9 @@ LAYOUT_PAINT  := layout/paint.tcl
 MAGICRC       := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE    ?= python3
 
-.PHONY: layout layout-png bias-layout-png
+.PHONY: layout macro layout-png bias-layout-png macro-layout-png
 
-layout: $(LAYOUT_BUILD)/mix_core.merged.spice $(LAYOUT_BUILD)/mix_bias.merged.spice
+layout: $(LAYOUT_BUILD)/mix_core.merged.spice $(LAYOUT_BUILD)/mix_bias.merged.spice macro
 
 # Draw one block from the kit's generators
 # Each block removes only its own views and log, so blocks can be drawn in
@@ -31,6 +31,23 @@ $(LAYOUT_BUILD)/mix_core.gds: layout/mix_core.tcl $(LAYOUT_PAINT)
 $(LAYOUT_BUILD)/mix_bias.gds: layout/mix_bias.tcl $(LAYOUT_PAINT)
 	$(call draw_block,mix_bias)
 
+# Assemble the macro from the drawn blocks and the logic block's GDS
+# The script writes the GDS and the LEF abstract, and no .mag of its own.
+MACRO_VIEWS := $(LAYOUT_BUILD)/moomix_macro.gds $(LAYOUT_BUILD)/moomix_macro.lef
+
+macro: $(LAYOUT_BUILD)/moomix_macro.gds
+
+$(LAYOUT_BUILD)/moomix_macro.gds: layout/moomix_macro.tcl $(LAYOUT_PAINT) \
+        $(LAYOUT_BUILD)/mix_core.gds $(LAYOUT_BUILD)/mix_bias.gds $(LOGIC_GDS)
+	@echo "layout: assembling layout/moomix_macro.tcl"
+	rm -f $(MACRO_VIEWS) $(LAYOUT_BUILD)/moomix_macro.magic.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/moomix_macro.tcl < /dev/null > $(LAYOUT_BUILD)/moomix_macro.magic.log 2>&1 \
+	    || { tail -n 20 $(LAYOUT_BUILD)/moomix_macro.magic.log; exit 1; }
+	grep -q "^layout: wrote" $(LAYOUT_BUILD)/moomix_macro.magic.log \
+	    || { tail -n 20 $(LAYOUT_BUILD)/moomix_macro.magic.log; echo "layout: layout/moomix_macro.tcl did not finish"; exit 1; }
+	test -s $(LAYOUT_BUILD)/moomix_macro.gds && test -s $(LAYOUT_BUILD)/moomix_macro.lef
+	@echo "layout: built $(MACRO_VIEWS)"
+
 # Extract a block and merge its fingers
 # Magic writes one device per finger, which makes every bench of the mixer about
 # 3.5 times slower. The merged netlist keeps every parasitic capacitor and sums the
@@ -49,3 +66,6 @@ layout-png: $(LAYOUT_BUILD)/mix_core.gds
 
 bias-layout-png: $(LAYOUT_BUILD)/mix_bias.gds
 	$(PYTHON_EXE) tools/layout_png.py $(LAYOUT_BUILD)/mix_bias.gds doc/mix_bias_layout.png --width 500
+
+macro-layout-png: $(LAYOUT_BUILD)/moomix_macro.gds
+	$(PYTHON_EXE) tools/layout_png.py $(LAYOUT_BUILD)/moomix_macro.gds doc/moomix_macro_layout.png --width 900

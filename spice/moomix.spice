@@ -8,14 +8,22 @@ R1 N1 B {resistance}
 .ends moomix_coil
 
 * routes from the core to the coils, the bias and the pins
-.subckt moomix_routes RFIN TP TN LOP LON IFP IFN VSS
+* Each load holds at least the route that the macro draws (doc/runs/route_loads.md).
+* IFN carries more than IFP, because the bias routes cross its filter capacitor.
+.subckt moomix_routes RFIN TP TN LOP LON IFP IFN VB1 VB2 VBP VLOCM FC EN VSS
 C1 RFIN VSS 60f
 C2 TP VSS 30f
 C3 TN VSS 30f
 C4 LOP VSS 20f
 C5 LON VSS 20f
 C6 IFP VSS 15f
-C7 IFN VSS 15f
+C7 IFN VSS 30f
+C8 VB1 VSS 50f
+C9 VB2 VSS 40f
+C10 VBP VSS 50f
+C11 VLOCM VSS 35f
+C12 FC VSS 50f
+C13 EN VSS 25f
 .ends moomix_routes
 
 .subckt moomix RFIN LOP LON IFP IFN EN FC VDDA VSS TP TN SP SN GP GN VB1 VB2 VBP VLOCM
@@ -30,5 +38,5 @@ XLN VDDA TN moomix_coil inductance=10n
 XCORE RFIN TP TN SP SN GP GN LOP LON IFP IFN VB1 VB2 VBP VLOCM FC VDDA VSS mix_core
 XBIAS EN FC VB1 VB2 VBP VLOCM VDDA VSS mix_bias
 
-XROUTES RFIN TP TN LOP LON IFP IFN VSS moomix_routes
+XROUTES RFIN TP TN LOP LON IFP IFN VB1 VB2 VBP VLOCM FC EN VSS moomix_routes
 .ends moomix

@@ -24,6 +24,7 @@ LAYERS = [
     ("met3", 70, 20, 0x33cccc),
     ("capm", 89, 44, 0xcccc33),
     ("met4", 71, 20, 0xcc3399),
+    ("met5", 72, 20, 0x666666),
 ]
 
 
@@ -53,7 +54,7 @@ def render(gds, png, width):
         node.name = name
         node.fill_color = colour
         node.frame_color = colour
-        node.dither_pattern = 5 if name in ("nwell", "capm", "met4") else 2
+        node.dither_pattern = 5 if name in ("nwell", "capm", "met4", "met5") else 2
         view.insert_layer(view.end_layers(), node)
     view.zoom_box(box.enlarged(2, 2))
     view.save_image(png, width, height)
