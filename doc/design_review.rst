@@ -485,3 +485,41 @@ column name their runs.
      - RZ, about 2.5 kohm of res_high_po, in series with the 1 pF capacitor at A.
        The loop now peaks by at most 0.24 dB.
      - bias_loop_peaking at every corner, and bias_loop at the crossings.
+
+The assembled macro
+-------------------
+
+Y2, Y4 and Y5 were found by the same reading of the plan for the whole hard macro as
+the cases above, and each was taken up when the macro was assembled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y2
+     - Nothing built the logic block's GDS before the macro, the flow bench wrote
+       into its own run folder, and ORFS's 6_final.v has neither power pins nor the
+       physical-only cells, so a committed gate netlist would not match the layout.
+     - high
+     - ``make logic``, in ``make all``, flows mix_logic (the sequencer with its six
+       boundary cells, marked dont_touch) into build/logic with relative paths, and
+       writes from that one run its GDS and an LVS netlist made from the flow's CDL,
+       with power pins and every cell that holds devices. The macro's GDS and
+       schematic take both from there, and the flow bench flows the same
+       configuration.
+     - LVS of the macro in signoff/moomix_macro.toml, and the flow bench's route and
+       slack rows on the logic block that is drawn.
+   * - Y5
+     - The macro's static current with EN low is near 1 nA at tt, about 10^4 below
+       the 5 uA limit, and signoff refuses a figure that seems to lack its unit's
+       prefix.
+     - medium
+     - benches/macro_leakage.sp prints it in nA, and the bench lists it in
+       as_printed.
+     - macro_leakage at the three corners: 1.06, 2.13 and 17.8 nA at tt, slow_cold
+       and fast_hot on the macro's extraction (commit ea5078b).

@@ -1,6 +1,51 @@
 # moomix
 
-moomix is a 2.44 GHz double-balanced downconversion mixer for the low-IF receiver of an IEEE 802.15.4 sensor node, built as a SKY130 hard macro on a 1.5 V supply (1.42 to 1.58 V, -40 to 85 C). The RF pin drives a merged phase-splitting transconductance stage. A common-gate nfet_01v8 (M1) matches the 50 ohm source, and a common-source nfet_01v8 (M2), whose gate is coupled to the same pin, delivers the opposite phase, so no balun is needed. Each drain sits on its own 2.44 GHz tank to VDDA, and MIM capacitors fold the two RF currents into the sources of a pfet_01v8 switching quad with its own PMOS tails. The quad commutates into res_high_po IF loads with a filter MIM, so the Gm stage and the quad never stack. A constant-gm beta-multiplier bias with power-down sets the Gm devices, a Vgs-over-R branch sets the tails, and a replica sets the quad common mode. A SystemVerilog sequencer wakes the macro from the 32 MHz clock.
+moomix is a 2.44 GHz double-balanced downconversion mixer for the low-IF receiver of an IEEE 802.15.4 sensor node, delivered as a SKY130 hard macro of 260.2 by 189.0 um on a 1.5 V supply (1.42 to 1.58 V, -40 to 85 C). You place the macro, connect its 12 pins, and put the three coils (the input coil from RFIN to VSS and the drain tanks from VDDA to TP and TN, 10 nH each) beside it. The macro holds the drawn mixer core, the drawn bias and the sequencer's logic block inside a VSS and VDDA ring.
+
+```
+              LOP             IFP   IFN             LON
+   north  +----|---------------|-----|---------------|-----------------------+
+          |    |  +------------+-----+-----------+   |      +-----------+    |
+          |    +--+            mix_core          +---+      | mix_logic |--- CLK
+          |       |  CG/CS Gm stage, MIM fold,   |          | sequencer |--- EN     east
+          |       |  PMOS quad, IF loads         |          | clock gate|--- READY
+          |       |                              |<-- FC ---+-----------+    |
+          |       |                              |<-- VB1 VB2 VBP VLOCM --+  |
+          |       |                              |      +-----------------+-+|
+          |       |                              |      |     mix_bias      ||
+          |       +------+--------+--------+-----+      | beta multiplier,  ||
+          |              |        |        |            | power-down on EN  ||
+          |              |        |        |            +-------------------+|
+   south  +--------------|--------|--------|------------+--------+-----------+
+                         TP      RFIN      TN          VDDA     VSS   (rings)
+```
+
+| Pin | Side | Layer | Direction | Function |
+|---|---|---|---|---|
+| RFIN | south | metal4, 3 um | in | RF input, matched to 50 ohm, at 0 V DC through the input coil |
+| TP, TN | south, either side of RFIN | metal4, 3 um | in and out | drain tank terminals of the Gm stage |
+| LOP, LON | north, outer corners | metal4 | in | LO, 400 mV peak per side from 50 ohm, AC-coupled to the quad gates |
+| IFP, IFN | north, centre | metal4 | out | differential IF at about 0.25 V DC, each loaded with 0.4 pF of next stage |
+| CLK | east | metal3 | in | 32 MHz sequencer clock, 0 V to VDDA |
+| EN | east | metal3 | in | enable, low for power-down |
+| READY | east | metal3 | out | high once the bias has settled, 34 to 35 clocks after EN |
+| VDDA | inner ring | metal5 and metal4 | supply | 1.5 V analog and logic supply |
+| VSS | outer ring | metal5 and metal4 | supply | ground |
+
+Each pair is mirrored about the core's axis. The IF pins stand 18 um apart at the centre of the north side and the LO pins 124 um apart at its ends, so about 47 um separate an IF pin from the nearer LO pin. The rings' horizontal sides are metal5 and their vertical sides metal4, so a south or north pin leaves on metal4 under the rings and an east pin on metal3.
+
+| View | File | Made by |
+|---|---|---|
+| GDS | build/layout/moomix_macro.gds | `make all`, layout/moomix_macro.tcl in Magic |
+| LEF abstract | build/layout/moomix_macro.lef | the same Magic run (`lef write -hide`) |
+| Verilog | rtl/moomix_macro.v | a black box of the 12 pins for a chip's netlist |
+| Schematic | spice/moomix_macro.spice | mix_core, mix_bias and the logic block's netlist from the flow |
+
+Neither the GDS nor the LEF is committed. `make all` runs the logic block through the OpenROAD flow, draws the core and the bias, and assembles the macro from the three GDS files. signoff/moomix_macro.toml checks the macro for DRC, LVS against its schematic, and its LEF, and simulates its static current on the extraction.
+
+## The circuit
+
+The RF pin drives a merged phase-splitting transconductance stage. A common-gate nfet_01v8 (M1) matches the 50 ohm source, and a common-source nfet_01v8 (M2), whose gate is coupled to the same pin, delivers the opposite phase, so no balun is needed. Each drain sits on its own 2.44 GHz tank to VDDA, and MIM capacitors fold the two RF currents into the sources of a pfet_01v8 switching quad with its own PMOS tails. The quad commutates into res_high_po IF loads with a filter MIM, so the Gm stage and the quad never stack. A constant-gm beta-multiplier bias with power-down sets the Gm devices, a Vgs-over-R branch sets the tails, and a replica sets the quad common mode. A SystemVerilog sequencer wakes the macro from the 32 MHz clock.
 
 ```
             VDDA           VDDA                    VDDA       VDDA
@@ -16,17 +61,7 @@ moomix is a 2.44 GHz double-balanced downconversion mixer for the low-IF receive
                  mix_seq: EN sync, FC release, READY, clock gate on CLK
 ```
 
-## Pins
-
-| Pin | Direction | Function |
-|---|---|---|
-| RFIN | in | RF input, matched to 50 ohm, at 0 V DC through the input coil |
-| LOP, LON | in | LO, 400 mV peak per side from 50 ohm, AC-coupled to the quad gates |
-| IFP, IFN | out | differential IF at about 0.25 V DC, each loaded with 0.4 pF of next stage |
-| CLK | in | 32 MHz sequencer clock, 0 V to VDDA |
-| EN | in | enable, low for power-down |
-| READY | out | high once the bias has settled, 34 to 35 clocks after EN |
-| VDDA, VSS | supply | 1.5 V analog and logic supply, and ground |
+## Wake-up
 
 When EN rises the bias starts at once, with fast-charge switches (FC) closed across every bias filter resistor. The sequencer synchronises EN, opens the switches on the 11th clock edge (about 330 ns) and raises READY on the 35th (about 1.08 us), then stops its own clock. A kit AND gate and clock-gate cell hold the sequencer's clock still whenever EN is low or READY is high. When EN falls the macro returns to power-down at once, without the clock. Hold EN low while VDDA ramps up, because the wake-up timing is defined from an EN edge. With EN already high the bias still starts (within 5 us at slow_cold), and the sequencer runs its whole count before READY rises.
 
@@ -64,7 +99,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, V
 
 | Command | What it does |
 |---|---|
-| `make all` | builds the sequencer's d_cosim library and its gate netlist, runs the logic block through the OpenROAD flow (`make logic`), draws the core and the bias with layout/mix_core.tcl and layout/mix_bias.tcl, and extracts each with its fingers merged |
+| `make all` | builds the sequencer's d_cosim library and its gate netlist, runs the logic block through the OpenROAD flow (`make logic`), draws the core and the bias with layout/mix_core.tcl and layout/mix_bias.tcl, extracts each with its fingers merged, and assembles the macro's GDS and LEF with layout/moomix_macro.tcl |
 | `make sim` | runs the mixer's benches at tt in one parallel `signoff sim` call and prints their table (build/sim/spec/table.md) |
 | `make test` | runs the tests with pytest, then `signoff run` on each configuration in signoff/, keeping each log in build/logs/ |
 | `make crossings` | runs the shortest benches at the four crossings of the supply, temperature and passives ranges, outside CI (doc/runs/crossings.md) |
@@ -76,6 +111,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, V
 | `make plots` | draws the datasheet's plots from a run's folders (`PLOTS_RUN`, default build/signoff/moomix/spec) |
 | `make layout-png` | renders doc/mix_core_layout.png from the built GDS |
 | `make bias-layout-png` | renders doc/mix_bias_layout.png from the built GDS |
+| `make macro-layout-png` | renders doc/moomix_macro_layout.png from the built GDS |
 
 `make sim` took 3 minutes 54 seconds on the 8-core development machine, set by the whole-circuit system bench. It leaves out pdown, reenable, the IF offset samples and the flow, which `make test` runs.
 
@@ -144,12 +180,24 @@ The figures below come from `signoff sim signoff/moomix.toml flow --out build/fl
 
 The flow took 74 s of wall time and 87 s of CPU time (`/usr/bin/time make logic`, 2 flow threads), and `make logic-lvs` took 2 s.
 
+## The assembled macro
+
+layout/moomix_macro.tcl reads the GDS of the core, the bias and the logic block in Magic (read-only, so the kit cells are written back as the flow drew them), places them, and draws the rings, the straps and every route in straight metal. The core sits in the west part of the macro with its axis at x = 74 um, the bias east of it, and the logic block above the bias's capacitor column in the north-east corner.
+
+![moomix macro layout](doc/moomix_macro_layout.png)
+
+The blocks leave metal5 free, so the routes run on metal5 and reach a block net through a via stack where the block has room above that net. The bias's ports leave on its metal4 spines, each extended straight up out of the bias to a channel above it, and from there VB1, VBP and VLOCM run west over the core to their nets, VB2 and FC down the gap between the core and the bias. Where these routes cross the east LO route they pass under it on short metal4 bridges. EN, FC, CLK and READY join the logic block's south pins on metal3 tracks under the channel. VSS reaches the core through metal4 stubs from its bottom rail and metal5 straps to its west rail, and the bias through stubs from its bottom rail. VDDA reaches the core on a 3 um metal5 strap down its axis to the tail row, the bias on its spine, and the logic block on its metal5 strap.
+
+signoff/moomix_macro.toml checks the macro for DRC in KLayout and Magic, matches it against spice/moomix_macro.spice in netgen, checks the LEF abstract against the layout, and simulates one row on the macro's C-only extraction: the static supply current with EN low from power-up, clock and LO stopped (benches/macro_leakage.sp, coils and 50 ohm sources on the bench). A planted fault drops the VB2 route from the script and must fail LVS.
+
+The mixer's benches still simulate the analog top (spice/moomix.spice) with its test ports, in which the routes between the blocks are capacitors to VSS. Each of those loads holds at least the route that the macro draws (doc/runs/route_loads.md). IFN carries 30 fF against 15 fF on IFP, because the bias routes cross IFN's filter capacitor.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | mix_core, mix_bias, the moomix top with coils and route loads, and moomix_system with the sequencer |
-| layout/ | the Magic scripts of the core and the bias, and the paint helpers they share |
+| layout/ | the Magic scripts of the core, the bias and the macro, and the paint helpers they share |
 | crossings/ | the crossings configuration, outside CI |
 | benches/ | plain ngspice decks, the two bench rigs they include, and the bench-side copies of the core's and the bias's devices |
 | model/ | the real-number model, its benches, and the block decks and scripts that make its parameters |

@@ -4,17 +4,21 @@ moomix is a 2.44 GHz double-balanced downconversion mixer for the low-IF receive
 
 ## Pins
 
-| Pin | Direction | Level | Function |
-|---|---|---|---|
-| RFIN | in | 0 V DC, through the input coil | RF input, matched to 50 ohm |
-| LOP, LON | in | 400 mV peak per side from 50 ohm, 30 ps edges | differential LO, AC-coupled to the quad gates |
-| IFP, IFN | out | about 0.22 to 0.31 V DC | differential IF, each side loaded with 0.4 pF |
-| CLK | in | 0 V to VDDA, from 50 ohm | 32 MHz sequencer clock |
-| EN | in | 0 V to VDDA | high to operate, low for power-down |
-| READY | out | 0 V to VDDA | high once the bias has settled |
-| VDDA, VSS | supply | 1.42 to 1.58 V, 0 V | analog and logic supply, and ground |
+| Pin | Side | Direction | Level | Function |
+|---|---|---|---|---|
+| RFIN | south, centre | in | 0 V DC, through the input coil | RF input, matched to 50 ohm |
+| TP, TN | south, either side of RFIN | in and out | VDDA DC, through the drain tanks | drain tank terminals of the Gm stage |
+| LOP, LON | north, outer corners | in | 400 mV peak per side from 50 ohm, 30 ps edges | differential LO, AC-coupled to the quad gates |
+| IFP, IFN | north, centre | out | about 0.22 to 0.31 V DC | differential IF, each side loaded with 0.4 pF |
+| CLK | east | in | 0 V to VDDA, from 50 ohm | 32 MHz sequencer clock |
+| EN | east | in | 0 V to VDDA | high to operate, low for power-down |
+| READY | east | out | 0 V to VDDA | high once the bias has settled |
+| VDDA | inner ring | supply | 1.42 to 1.58 V | analog and logic supply |
+| VSS | outer ring | supply | 0 V | ground |
 
-The three coils (10 nH, Q of 10 at 2.44 GHz) are outside the drawn core: the input coil from RFIN to VSS and the two drain tanks from VDDA to TP and TN. The analog top also brings out the core nets TP, TN, SP, SN, GP, GN, VB1, VB2, VBP, VLOCM and FC as test ports.
+The macro is 260.2 by 189.0 um (49,178 um2). RFIN, TP and TN are 3 um wide on metal4, the LO and IF pins 1.6 um wide on metal4, and CLK, EN and READY 0.4 um wide on metal3 at a 0.8 um pitch. The LEF abstract (build/layout/moomix_macro.lef) gives each pin's exact place.
+
+The three coils (10 nH, Q of 10 at 2.44 GHz) are outside the macro: the input coil from RFIN to VSS and the two drain tanks from VDDA to TP and TN. The figures below come from the analog top that the benches simulate, which brings out the core nets SP, SN, GP, GN, VB1, VB2, VBP, VLOCM and FC as test ports and holds the routes between the blocks as loads at least as large as the macro draws.
 
 ## Operating conditions
 
@@ -160,7 +164,7 @@ The model's parameters at each corner, its sweeps and the transistor points besi
 
 ## Layout
 
-The drawn core holds the Gm stage, the quad with its tails, the coupling and LO capacitors, the gate resistors and the IF loads, on 18,598 um2. layout/mix_core.tcl places the kit's device generators in Magic. The quad is a common-centroid array of two rows with end dummies, the tails are interleaved, and the loads and filter capacitors are mirrored. The drawn bias holds the beta multiplier, its start-up and power-down clamps, the replicas and the filters on 12,094 um2, drawn by layout/mix_bias.tcl with the same paint helpers. Its VGP mirror row is interleaved with end dummies, MA and MB stand in common centroid, MC2 sits between mirrored halves of MC3 and MC4, and PZ with PO and PBP with PTR are pairs. Both blocks pass DRC in KLayout and Magic and match their schematics in netgen (signoff/mix_core.toml and signoff/mix_bias.toml, SIGNOFF PASS in the CI run of commit 2766505). The coils and the sequencer are outside the drawn blocks.
+The drawn core holds the Gm stage, the quad with its tails, the coupling and LO capacitors, the gate resistors and the IF loads, on 18,598 um2. layout/mix_core.tcl places the kit's device generators in Magic. The quad is a common-centroid array of two rows with end dummies, the tails are interleaved, and the loads and filter capacitors are mirrored. The drawn bias holds the beta multiplier, its start-up and power-down clamps, the replicas and the filters on 12,094 um2, drawn by layout/mix_bias.tcl with the same paint helpers. Its VGP mirror row is interleaved with end dummies, MA and MB stand in common centroid, MC2 sits between mirrored halves of MC3 and MC4, and PZ with PO and PBP with PTR are pairs. Both blocks pass DRC in KLayout and Magic and match their schematics in netgen (signoff/mix_core.toml and signoff/mix_bias.toml, SIGNOFF PASS in the CI run of commit 2766505). The coils are outside the macro.
 
 ![Drawn core](mix_core_layout.png)
 
@@ -169,3 +173,14 @@ The drawn core, rendered from the GDS that `make layout` builds (`make layout-pn
 ![Drawn bias](mix_bias_layout.png)
 
 The drawn bias, rendered from its GDS (`make bias-layout-png`). The transistor rows are on the left, NMOS below and PMOS above, each net's metal4 spine in the middle, and the resistors and MIM capacitors on the right.
+
+The macro places the core, the bias and the logic block (the sequencer and its six boundary cells, taken through the OpenROAD flow) inside a VSS and VDDA ring on 49,178 um2, with every route between them drawn by layout/moomix_macro.tcl. It passes DRC in KLayout and Magic, matches spice/moomix_macro.spice in netgen, and its LEF abstract matches the layout (signoff/moomix_macro.toml, SIGNOFF PASS on commit ea5078b).
+
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Static supply current of the extracted macro, EN low from power-up, clock and LO stopped (nA) | at most 5000 | 1.06 | 2.13 | 17.8 |
+
+![Assembled macro](moomix_macro_layout.png)
+
+The assembled macro, rendered from its GDS (`make macro-layout-png`). The core is on the left with the RF pins below it and the IF and LO pins above, the bias on the right, and the logic block in the upper right corner with CLK, EN and READY leaving on the east side.
+

@@ -97,3 +97,15 @@ The model's Gm current took its limit from a third-order coefficient fitted belo
 
 ## Planted faults timed out behind the reference run
 `signoff run signoff/moomix.toml --only faults -j 3` first runs every row without a fault as its reference, and on three cores that reference passed signoff's 60-minute limit, so all four faults ended as errors with no figure. Each fault had already failed its row in that run (bias_clamp at up to 202 uA, the resistor fault at 5.49 dB of gain and 5.48 dB of model gain at slow_cold). The faults are judged in the whole run of each configuration on every core, where the spec check is the reference.
+
+## RF pins shorted to VSS in the first macro
+The first assembly failed LVS with RFIN, TP and TN on the substrate's net. Their metal4 runs to the south pins were drawn as centre-line wires, which extend half the 3 um width past each end, so each overran the drop point by 1.5 um into the core's metal4 VSS rail. The same end extension put the metal5 ends 1.1 um from the VDDA ring and a bias VSS stub 0.1 um from a capacitor's top plate. Runs that must stop at a given edge are now drawn as rectangles, and only the corners of multi-segment routes are wires.
+
+## Macro via stacks that landed beside their nets
+LVS split VB1, VB2 and both IF outputs between the blocks and the routes, because their via stacks were placed from the bounding boxes of the nets' shapes. VB1's metal4 join and VB2's metal2 are L-shaped, and the IF trunk is a 1.2 um column with one branch, so the boxes held points of no metal of those nets. Each stack now sits on a point that was probed on the net's own polygon, the IF outputs leave from the trunk's branch, and EN's spine extension starts at the spine's real end (78.1 um, not 91.1 um).
+
+## Macro stacks too close to the MIM capacitors
+DRC found the FC stack's metal3 pad 0.85 um from the coupling capacitor's bottom plate (the rule asks 1.2 um in KLayout and 1.34 um in Magic), the EN and READY tracks under the bias's top capacitor, and new via3 cuts on top of the LO capacitors' own bottom-plate contacts. The FC stack steps 1 um away on metal2, the logic tracks rise to 128.8 um and above, and the LO routes drop onto the existing metal4 contact strips with via4 alone.
+
+## Boundary cells of the logic block without supplies
+With the six boundary cells marked dont_touch, ORFS's global_connect skipped them, and the first flow run left their VPWR and VGND unconnected in the netlist. flow/dont_touch.tcl now connects their supply pins before it marks them.
