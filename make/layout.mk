@@ -5,7 +5,7 @@ LAYOUT_PAINT  := layout/paint.tcl
 MAGICRC       := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE    ?= python3
 
-.PHONY: layout macro layout-png bias-layout-png macro-layout-png
+.PHONY: layout macro route-loads layout-png bias-layout-png macro-layout-png
 
 layout: $(LAYOUT_BUILD)/mix_core.merged.spice $(LAYOUT_BUILD)/mix_bias.merged.spice macro
 
@@ -35,7 +35,7 @@ $(LAYOUT_BUILD)/mix_bias.gds: layout/mix_bias.tcl $(LAYOUT_PAINT)
 # The script writes the GDS and the LEF abstract, and no .mag of its own.
 MACRO_VIEWS := $(LAYOUT_BUILD)/moomix_macro.gds $(LAYOUT_BUILD)/moomix_macro.lef
 
-macro: $(LAYOUT_BUILD)/moomix_macro.gds
+macro: $(LAYOUT_BUILD)/moomix_macro.gds $(LAYOUT_BUILD)/moomix_macro.spice
 
 $(LAYOUT_BUILD)/moomix_macro.gds: layout/moomix_macro.tcl $(LAYOUT_PAINT) \
         $(LAYOUT_BUILD)/mix_core.gds $(LAYOUT_BUILD)/mix_bias.gds $(LOGIC_GDS)
@@ -47,6 +47,19 @@ $(LAYOUT_BUILD)/moomix_macro.gds: layout/moomix_macro.tcl $(LAYOUT_PAINT) \
 	    || { tail -n 20 $(LAYOUT_BUILD)/moomix_macro.magic.log; echo "layout: layout/moomix_macro.tcl did not finish"; exit 1; }
 	test -s $(LAYOUT_BUILD)/moomix_macro.gds && test -s $(LAYOUT_BUILD)/moomix_macro.lef
 	@echo "layout: built $(MACRO_VIEWS)"
+
+# Extract the macro, capacitance only, as signoff does
+$(LAYOUT_BUILD)/moomix_macro.spice: $(LAYOUT_BUILD)/moomix_macro.gds spice/moomix_macro.spice $(LOGIC_SPICE)
+	@echo "layout: extracting moomix_macro"
+	signoff extract signoff/moomix_macro.toml moomix_macro > $(LAYOUT_BUILD)/moomix_macro.extract.log 2>&1 \
+	    || { tail -n 20 $(LAYOUT_BUILD)/moomix_macro.extract.log; exit 1; }
+	cp build/extracted/moomix_macro.spice $@
+
+# Compare the analog top's route loads with the routes that the macro draws
+route-loads: $(LAYOUT_BUILD)/moomix_macro.spice $(LAYOUT_BUILD)/mix_core.merged.spice $(LAYOUT_BUILD)/mix_bias.merged.spice
+	python3 tools/net_caps.py $(LAYOUT_BUILD)/moomix_macro.spice \
+	    $(LAYOUT_BUILD)/mix_core.merged.spice $(LAYOUT_BUILD)/mix_bias.merged.spice \
+	    --routes spice/moomix.spice moomix_routes
 
 # Extract a block and merge its fingers
 # Magic writes one device per finger, which makes every bench of the mixer about

@@ -73,3 +73,27 @@ def test_garbled_value_fails(tmp_path):
     result = run(str(garbled), str(CASES / "net_caps_block.spice"), "--net", "A=1f")
     assert result.returncode == 1
     assert "is not a capacitance" in result.stderr
+
+
+def test_routes_give_each_net_its_estimate():
+    loads = net_caps.estimates(CASES / "net_caps_routes.spice", "routes")
+    assert loads == {"a": pytest.approx(9e-15), "b": pytest.approx(4e-15)}
+    result = run(str(CASES / "net_caps_macro.spice"), str(CASES / "net_caps_block.spice"),
+                 "--routes", str(CASES / "net_caps_routes.spice"), "routes")
+    assert result.returncode == 0, result.stderr
+    assert "| A | 9.0 | 12.0 | 4.0 | 8.0 | yes |" in result.stdout
+    assert "| B | 4.0 | 6.0 | 1.0 | 5.0 | no |" in result.stdout
+
+
+def test_routes_refuse_a_load_between_two_nets(tmp_path):
+    routes = tmp_path / "routes.spice"
+    routes.write_text(".subckt routes A B VSS\nC1 A B 1f\n.ends routes\n")
+    with pytest.raises(net_caps.CapacitanceError, match="must go to VSS"):
+        net_caps.estimates(routes, "routes")
+
+
+def test_routes_of_a_missing_subcircuit_fail():
+    result = run(str(CASES / "net_caps_macro.spice"), str(CASES / "net_caps_block.spice"),
+                 "--routes", str(CASES / "net_caps_routes.spice"), "absent")
+    assert result.returncode == 1
+    assert "no route load in subcircuit absent" in result.stderr

@@ -99,7 +99,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, V
 
 | Command | What it does |
 |---|---|
-| `make all` | builds the sequencer's d_cosim library and its gate netlist, runs the logic block through the OpenROAD flow (`make logic`), draws the core and the bias with layout/mix_core.tcl and layout/mix_bias.tcl, extracts each with its fingers merged, and assembles the macro's GDS and LEF with layout/moomix_macro.tcl |
+| `make all` | builds the sequencer's d_cosim library and its gate netlist, runs the logic block through the OpenROAD flow (`make logic`), draws the core and the bias with layout/mix_core.tcl and layout/mix_bias.tcl, extracts each with its fingers merged, and assembles and extracts the macro, with its GDS and LEF, by layout/moomix_macro.tcl |
 | `make sim` | runs the mixer's benches at tt in one parallel `signoff sim` call and prints their table (build/sim/spec/table.md) |
 | `make test` | runs the tests with pytest, then `signoff run` on each configuration in signoff/, keeping each log in build/logs/ |
 | `make crossings` | runs the shortest benches at the four crossings of the supply, temperature and passives ranges, outside CI (doc/runs/crossings.md) |
@@ -107,6 +107,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, V
 | `make compression` | sweeps the gain bench in input power at the three corners, makes the model's parameters and power sweeps again, and writes the compression points, outside CI (doc/runs/compression.md) |
 | `make lo-drive` | sweeps the gain bench in LO amplitude at the three corners, outside CI (doc/runs/lo_drive.md) |
 | `make power-corners` | runs the power bench at the three corners, outside CI (doc/runs/power_corners.md) |
+| `make route-loads` | compares the analog top's route loads with the routes that the macro draws (doc/runs/route_loads.md) |
 | `make logic-lvs` | extracts the logic block's GDS in Magic and matches it against its netlist in netgen |
 | `make plots` | draws the datasheet's plots from a run's folders (`PLOTS_RUN`, default build/signoff/moomix/spec) |
 | `make layout-png` | renders doc/mix_core_layout.png from the built GDS |

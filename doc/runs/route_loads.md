@@ -2,13 +2,7 @@
 
 The analog top (spice/moomix.spice) that every mixer bench simulates holds the routes between the blocks and to the pins as capacitors to VSS in moomix_routes. The macro (layout/moomix_macro.tcl) now draws those routes, so each load was compared with the parasitic capacitance of the same net in the macro's C-only extraction.
 
-The figures come from the extracted layout of commit ea5078b. `make all` built the macro, `signoff extract signoff/moomix_macro.toml moomix_macro` wrote build/extracted/moomix_macro.spice, and the command below took the core's and the bias's own wiring (their extractions in build/extracted/) off each net. Every capacitor of a net counts, the couplings to other nets included, so the drawn route reads as a load to ground.
-
-```
-python3 tools/net_caps.py build/extracted/moomix_macro.spice \
-    build/extracted/mix_core.spice build/extracted/mix_bias.spice \
-    --net RFIN=60f --net TP=30f ... --net EN=25f
-```
+The figures come from the extracted layout of commit ea5078b. `make all` built and extracted the macro (build/layout/moomix_macro.spice, C only, as signoff extracts it), and `make route-loads` took the core's and the bias's own wiring (their merged extractions) off each net and read each estimate from moomix_routes. Every capacitor of a net counts, the couplings to other nets included, so the drawn route reads as a load to ground. The estimate column shows the loads as they now stand.
 
 | Net | Estimate (fF) | Macro (fF) | Blocks (fF) | Drawn route (fF) | Estimate holds |
 |---|---|---|---|---|---|
