@@ -1,6 +1,6 @@
 # Boundary cells of mix_logic
 
-set boundary_cells {xbuf_en xgate_enable xclock_enable xgate xbuf_fc xbuf_ready}
+set boundary_cells {xdiode_en xbuf_en xgate_enable xclock_enable xgate xbuf_fc xbuf_ready}
 
 # Connect the supply pins
 # global_connect skips an instance marked dont_touch, so the boundary cells

@@ -41,16 +41,31 @@ proc via4 {x y} {
     rect via4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
 }
 
-# Stack from a block net on metal level up to metal5 at one point
-# The pads below metal4 stay small, because the blocks leave only narrow room there.
-proc drop {level x y} {
+# Metal4 and metal5 over an array of via4 cuts
+proc via4_area {x1 y1 x2 y2} {
+    rect m4 $x1 $y1 $x2 $y2
+    rect m5 $x1 $y1 $x2 $y2
+    rect via4 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+}
+
+# Stack from a block net on metal level up to metal5 over a region of cut centres
+# Magic fills each contact area with as many cuts as fit, so a region carries a
+# DC current in an array and a point takes one cut a level. The pads below metal4
+# stay small, because the blocks leave only narrow room there.
+proc drop_area {level x1 y1 x2 y2} {
     set cuts {via1 via2 via3}
     for {set k $level} {$k < 4} {incr k} {
-        set metal [lindex {m1 m2 m3 m4} [expr {$k - 1}]]
-        rect $metal [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
-        via [lindex $cuts [expr {$k - 1}]] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        set metal [lindex {m1 m2 m3} [expr {$k - 1}]]
+        rect $metal [expr {$x1 - 0.35}] [expr {$y1 - 0.35}] [expr {$x2 + 0.35}] [expr {$y2 + 0.35}]
+        via [lindex $cuts [expr {$k - 1}]] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
     }
-    via4 $x $y
+    rect m4 [expr {$x1 - 0.8}] [expr {$y1 - 0.8}] [expr {$x2 + 0.8}] [expr {$y2 + 0.8}]
+    rect m5 [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
+    rect via4 [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
+}
+
+proc drop {level x y} {
+    drop_area $level $x $y $x $y
 }
 
 # Centre-line wires
@@ -123,8 +138,8 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # Strap VSS into the core, from its bottom bar and its west rail
 foreach x {24 38 82 110 124} {
-    rect m4 [expr {$x - 1.0}] 1.7 [expr {$x + 1.0}] [expr {$core_y - 1.7}]
-    via4 $x 2.5
+    rect m4 [expr {$x - 1.5}] 1.1 [expr {$x + 1.5}] [expr {$core_y - 1.7}]
+    via4_area [expr {$x - 1.5}] 1.1 [expr {$x + 1.5}] 3.9
 }
 set rail [expr {$core_x - 56.38}]
 foreach y {30 60 90} {
@@ -135,26 +150,38 @@ foreach y {30 60 90} {
 
 # Strap VSS into the bias, from its bottom rail
 foreach x {190 215 240} {
-    rect m4 [expr {$x - 1.0}] 1.7 [expr {$x + 1.0}] [expr {$bias_y + 0.3}]
-    via4 $x 2.5
+    rect m4 [expr {$x - 1.5}] 1.1 [expr {$x + 1.5}] [expr {$bias_y + 0.3}]
+    via4_area [expr {$x - 1.5}] 1.1 [expr {$x + 1.5}] 3.9
 }
 
-# Strap VDDA into the core over the tail row
-lassign [core 0 46] x low
-lassign [core 0 58] x high
-drop 2 $x $low
-drop 2 $x $high
+# Strap VDDA into the core on both metal2 bars over the tail row
+foreach y {45.04 57.04} {
+    lassign [core -10.0 $y] x1 y1
+    lassign [core 10.0 [expr {$y + 1.92}]] x2 y2
+    drop_area 2 $x1 $y1 $x2 $y2
+}
+lassign [core 0 59.96] x high
 wire m5 3.0 $x $high $x 7.5
 
+# VDDA pins on the south side, under the VSS ring
+foreach x {150 170} {
+    via4_area [expr {$x - 3.0}] 6.1 [expr {$x + 3.0}] 8.9
+    rect m4 [expr {$x - 3.0}] 0 [expr {$x + 3.0}] 8.9
+    pin VDDA m4 [expr {$x - 3.0}] 0 [expr {$x + 3.0}] 1.0
+}
+
 # RF pins on the south side, wide and short
+# Each takes a Gm device's whole drain or source current, so every level is an array.
 set drop_y [expr {[lindex $vdda_ring 1] + 2.6}]
-foreach net {TP RFIN TN} point {{-21.8 31.4} {-7.0 27.2} {21.8 31.4}} {
-    lassign [core {*}$point] x y
-    drop 3 $x $y
-    rect m5 [expr {$x - 1.5}] [expr {$drop_y - 1.0}] [expr {$x + 1.5}] [expr {$y + 1.0}]
-    rect via4 [expr {$x - 1.3}] [expr {$drop_y - 0.6}] [expr {$x + 1.3}] [expr {$drop_y + 0.6}]
-    rect m4 [expr {$x - 1.5}] 0 [expr {$x + 1.5}] [expr {$drop_y + 0.8}]
-    pin $net m4 [expr {$x - 1.5}] 0 [expr {$x + 1.5}] 1.0
+foreach net {TP RFIN TN} region {{-21.78 29.6 -20.98 33.3} {-11.5 27.0 -4.2 28.65} {20.98 29.35 21.78 33.3}} {
+    lassign [core {*}[lrange $region 0 1]] x1 y1
+    lassign [core {*}[lrange $region 2 3]] x2 y2
+    drop_area 3 $x1 $y1 $x2 $y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    rect m5 [expr {$x - 3.0}] [expr {$drop_y - 1.0}] [expr {$x + 3.0}] $y2
+    via4_area [expr {$x - 3.0}] [expr {$drop_y - 1.0}] [expr {$x + 3.0}] [expr {$drop_y + 1.0}]
+    rect m4 [expr {$x - 3.0}] 0 [expr {$x + 3.0}] [expr {$drop_y + 1.0}]
+    pin $net m4 [expr {$x - 3.0}] 0 [expr {$x + 3.0}] 1.0
 }
 
 # IF and LO pins on the north side, each pair mirrored about the core axis
@@ -278,9 +305,8 @@ foreach y {29.92 16.32} net {VDDA VSS} {
     via4 $ring_x $y
 }
 
-# Supply pins on the rings
+# VSS pin on the outer ring
 pin VSS m5 [expr {$width / 2.0 - 10.0}] [lindex $vss_ring 0] [expr {$width / 2.0 + 10.0}] [lindex $vss_ring 1]
-pin VDDA m5 [expr {$width / 2.0 - 10.0}] [lindex $vdda_ring 0] [expr {$width / 2.0 + 10.0}] [lindex $vdda_ring 1]
 
 # Write the macro and its abstract
 select top cell

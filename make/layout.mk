@@ -5,7 +5,7 @@ LAYOUT_PAINT  := layout/paint.tcl
 MAGICRC       := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE    ?= python3
 
-.PHONY: layout macro route-loads layout-png bias-layout-png macro-layout-png
+.PHONY: layout macro macro-antenna route-loads layout-png bias-layout-png macro-layout-png
 
 layout: $(LAYOUT_BUILD)/mix_core.merged.spice $(LAYOUT_BUILD)/mix_bias.merged.spice macro
 
@@ -35,7 +35,7 @@ $(LAYOUT_BUILD)/mix_bias.gds: layout/mix_bias.tcl $(LAYOUT_PAINT)
 # The script writes the GDS and the LEF abstract, and no .mag of its own.
 MACRO_VIEWS := $(LAYOUT_BUILD)/moomix_macro.gds $(LAYOUT_BUILD)/moomix_macro.lef
 
-macro: $(LAYOUT_BUILD)/moomix_macro.gds $(LAYOUT_BUILD)/moomix_macro.spice
+macro: $(LAYOUT_BUILD)/moomix_macro.gds $(LAYOUT_BUILD)/moomix_macro.spice $(LAYOUT_BUILD)/moomix_macro.antenna.log
 
 $(LAYOUT_BUILD)/moomix_macro.gds: layout/moomix_macro.tcl $(LAYOUT_PAINT) \
         $(LAYOUT_BUILD)/mix_core.gds $(LAYOUT_BUILD)/mix_bias.gds $(LOGIC_GDS)
@@ -47,6 +47,25 @@ $(LAYOUT_BUILD)/moomix_macro.gds: layout/moomix_macro.tcl $(LAYOUT_PAINT) \
 	    || { tail -n 20 $(LAYOUT_BUILD)/moomix_macro.magic.log; echo "layout: layout/moomix_macro.tcl did not finish"; exit 1; }
 	test -s $(LAYOUT_BUILD)/moomix_macro.gds && test -s $(LAYOUT_BUILD)/moomix_macro.lef
 	@echo "layout: built $(MACRO_VIEWS)"
+
+# Check the macro's antenna ratios
+# signoff runs no antenna rules. Magic prints each violation and its ratio, and
+# the run must analyse gates and finish for the check to count.
+macro-antenna: $(LAYOUT_BUILD)/moomix_macro.antenna.log
+
+$(LAYOUT_BUILD)/moomix_macro.antenna.log: $(LAYOUT_BUILD)/moomix_macro.gds layout/macro_antenna.tcl
+	@echo "layout: checking the macro's antenna ratios"
+	rm -rf $(LAYOUT_BUILD)/antenna $@
+	mkdir -p $(LAYOUT_BUILD)/antenna
+	cd $(LAYOUT_BUILD)/antenna && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/macro_antenna.tcl \
+	    < /dev/null > antenna.log 2>&1 || { tail -n 20 antenna.log; exit 1; }
+	grep -q "gates analyzed" $(LAYOUT_BUILD)/antenna/antenna.log \
+	    && grep -q "^antennacheck finished" $(LAYOUT_BUILD)/antenna/antenna.log \
+	    || { tail -n 20 $(LAYOUT_BUILD)/antenna/antenna.log; echo "layout: the antenna check did not finish"; exit 1; }
+	! grep -A3 "Antenna violation" $(LAYOUT_BUILD)/antenna/antenna.log \
+	    || { echo "layout: antenna violation in the macro"; exit 1; }
+	cp $(LAYOUT_BUILD)/antenna/antenna.log $@
+	@echo "layout: no antenna violation, $$(grep -o '[0-9]* gates analyzed' $@)"
 
 # Extract the macro, capacitance only, as signoff does
 $(LAYOUT_BUILD)/moomix_macro.spice: $(LAYOUT_BUILD)/moomix_macro.gds spice/moomix_macro.spice $(LOGIC_SPICE)

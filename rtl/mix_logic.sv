@@ -14,6 +14,13 @@ module mix_logic (
     logic fc_seq;
     logic ready_seq;
 
+    // Tie EN to an antenna diode
+    // The macro brings EN and CLK to these pins on long metal3 runs that reach
+    // only gates, so each pin carries a kit diode for the etch. CLK's diode is
+    // placed after the clock tree (flow/post_cts.tcl), because a second load on
+    // the clock root makes the tree buffer the dont_touch clock AND.
+    (* keep *) sky130_fd_sc_hd__diode_2 xdiode_en (.DIODE(en));
+
     // Buffer the enable into the logic
     sky130_fd_sc_hd__buf_2 xbuf_en (.A(en), .X(en_logic));
 

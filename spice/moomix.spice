@@ -18,11 +18,11 @@ C4 LOP VSS 20f
 C5 LON VSS 20f
 C6 IFP VSS 15f
 C7 IFN VSS 30f
-C8 VB1 VSS 50f
+C8 VB1 VSS 60f
 C9 VB2 VSS 40f
-C10 VBP VSS 50f
+C10 VBP VSS 55f
 C11 VLOCM VSS 35f
-C12 FC VSS 50f
+C12 FC VSS 55f
 C13 EN VSS 25f
 .ends moomix_routes
 

@@ -10,6 +10,10 @@
 * EN reaches the power-down path directly, so power-down needs no clock.
 xanalog RFIN LOP LON IFP IFN EN FC VDDA VSS TP TN SP SN GP GN VB1 VB2 VBP VLOCM moomix
 
+* Antenna diodes at the logic block's EN and CLK pins
+xdiode_en EN VSS VSS VDDA VDDA sky130_fd_sc_hd__diode_2
+xdiode_clk CLK VSS VSS VDDA VDDA sky130_fd_sc_hd__diode_2
+
 * Buffer the enable into the logic
 xbuf_en EN VSS VSS VDDA VDDA en_logic sky130_fd_sc_hd__buf_2
 
