@@ -523,3 +523,70 @@ the cases above, and each was taken up when the macro was assembled.
        as_printed.
      - macro_leakage at the three corners: 1.06, 2.13 and 17.8 nA at tt, slow_cold
        and fast_hot on the macro's extraction (commit ea5078b).
+
+After the macro was first assembled, one reviewer who had no part in it worked
+through the built GDS, its extraction and LEF, and copies of the benches. M1 to M6
+are its cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Every stack into the core was one cut a level. At fast_hot TP and RFIN took
+       M1's 2.06 mA and TN M2's 2.30 mA through one via3 cut (limit about 0.48 mA),
+       and the core's VDDA 1.1 mA through each of two via2 and via3 cuts.
+     - high
+     - Via arrays over the whole room each net leaves: 30 to 95 via3 and 3 to 10
+       via4 cuts on the RF nets, 306 via2 and via3 cuts in each VDDA stack, two or
+       three via4 cuts at each south pin, 6 um RF routes.
+     - Cut counts read from the macro's GDS (commit e82a9d9), DRC and LVS of the
+       macro. No automatic check counts cuts against current.
+   * - M2
+     - The single cuts put about 3.8 ohm in series with each RF pin and 4 ohm in
+       the core's VDDA feed. A bench copy with them added lost 1.0 dB of gain at tt
+       and 8% of tail current, which the C-only extraction hides.
+     - medium
+     - The arrays of M1 bring each RF route to about 0.45 to 0.6 ohm and the VDDA
+       feed to about 0.5 ohm, against the coil's 15.3 ohm loss. No bench carries
+       the routes' resistance, as no bench carries the blocks' own wiring
+       resistance.
+     - The route resistance worked out by hand in the route loads record, with
+       the gain cost (about 0.15 dB) scaled from the review's run.
+   * - M3
+     - The LEF's VDDA pin was the inner ring on metal5, enclosed by the VSS ring
+       and obstruction on metal5 and by obstruction on metal4, so no router could
+       reach it.
+     - high
+     - Two 6 um VDDA pins on metal4 at the south edge, joined to the inner ring by
+       via4 arrays, passing under the VSS ring.
+     - The LEF check of signoff/moomix_macro.toml, and the pin table of the README.
+   * - M4
+     - EN and CLK reach only gates over the macro's metal3 tracks: side-wall ratio
+       about 773 for EN and 402 for CLK against 400. signoff runs no antenna rules.
+     - medium
+     - A kit antenna diode on each of the logic block's EN and CLK pins, drawn by
+       the flow and marked dont_touch, and in moomix_system. ``make all`` runs
+       Magic's antenna check on the macro and fails on a violation.
+     - ``make macro-antenna``, which flagged CLK at 402.3 on the GDS without the
+       diodes and passes on the present one. Magic's check did not flag EN, whose
+       ratio rests on the review's side-wall computation.
+   * - M5
+     - CI time with the macro was not recorded, and the flow now runs twice, in
+       ``make all`` and in the flow bench.
+     - low
+     - See Y4 below. The flow bench still flows its own copy in its run folder,
+       because the flow is the check it makes.
+     - The bench times record.
+   * - M6
+     - The planted fault deletes a whole route, which LVS catches at once, while
+       the slips of M1, M3 and M4 passed every check.
+     - low
+     - The fault stays as the plan asks for it. M1 and M3 have no check of their
+       own beyond the cut counts and the LEF check, and M4 has the antenna check.
+     - signoff/moomix_macro.toml's faults check.

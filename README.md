@@ -16,23 +16,23 @@ moomix is a 2.44 GHz double-balanced downconversion mixer for the low-IF receive
           |       +------+--------+--------+-----+      | beta multiplier,  ||
           |              |        |        |            | power-down on EN  ||
           |              |        |        |            +-------------------+|
-   south  +--------------|--------|--------|------------+--------+-----------+
-                         TP      RFIN      TN          VDDA     VSS   (rings)
+   south  +--------------|--------|--------|-------|-------|-----------------+
+                         TP      RFIN      TN     VDDA    VDDA      VSS: outer ring
 ```
 
 | Pin | Side | Layer | Direction | Function |
 |---|---|---|---|---|
-| RFIN | south | metal4, 3 um | in | RF input, matched to 50 ohm, at 0 V DC through the input coil |
-| TP, TN | south, either side of RFIN | metal4, 3 um | in and out | drain tank terminals of the Gm stage |
+| RFIN | south | metal4, 6 um | in | RF input, matched to 50 ohm, at 0 V DC through the input coil |
+| TP, TN | south, either side of RFIN | metal4, 6 um | in and out | drain tank terminals of the Gm stage |
 | LOP, LON | north, outer corners | metal4 | in | LO, 400 mV peak per side from 50 ohm, AC-coupled to the quad gates |
 | IFP, IFN | north, centre | metal4 | out | differential IF at about 0.25 V DC, each loaded with 0.4 pF of next stage |
 | CLK | east | metal3 | in | 32 MHz sequencer clock, 0 V to VDDA |
 | EN | east | metal3 | in | enable, low for power-down |
 | READY | east | metal3 | out | high once the bias has settled, 34 to 35 clocks after EN |
-| VDDA | inner ring | metal5 and metal4 | supply | 1.5 V analog and logic supply |
+| VDDA | south, two pins east of TN | metal4, 6 um | supply | 1.5 V analog and logic supply, from the inner ring |
 | VSS | outer ring | metal5 and metal4 | supply | ground |
 
-Each pair is mirrored about the core's axis. The IF pins stand 18 um apart at the centre of the north side and the LO pins 124 um apart at its ends, so about 47 um separate an IF pin from the nearer LO pin. The rings' horizontal sides are metal5 and their vertical sides metal4, so a south or north pin leaves on metal4 under the rings and an east pin on metal3.
+Each pair is mirrored about the core's axis (x = 74 um). The IF pins stand 9 um and the LO pins 62 um either side of it, so 53 um separate an IF pin from the nearer LO pin. The rings' horizontal sides are metal5 and their vertical sides metal4, so a south or north pin leaves on metal4 under the rings and an east pin on metal3. The VSS ring is the outermost metal, and VDDA reaches the south edge from the inner ring on two metal4 pins.
 
 | View | File | Made by |
 |---|---|---|
@@ -187,7 +187,7 @@ layout/moomix_macro.tcl reads the GDS of the core, the bias and the logic block 
 
 ![moomix macro layout](doc/moomix_macro_layout.png)
 
-The blocks leave metal5 free, so the routes run on metal5 and reach a block net through a via stack where the block has room above that net. The bias's ports leave on its metal4 spines, each extended straight up out of the bias to a channel above it, and from there VB1, VBP and VLOCM run west over the core to their nets, VB2 and FC down the gap between the core and the bias. Where these routes cross the east LO route they pass under it on short metal4 bridges. EN, FC, CLK and READY join the logic block's south pins on metal3 tracks under the channel. VSS reaches the core through metal4 stubs from its bottom rail and metal5 straps to its west rail, and the bias through stubs from its bottom rail. VDDA reaches the core on a 3 um metal5 strap down its axis to the tail row, the bias on its spine, and the logic block on its metal5 strap.
+The blocks leave metal5 free, so the routes run on metal5 and reach a block net through a via stack where the block has room above that net. Every stack that carries a DC current is an array sized for fast_hot: the RF pins take 30 to 95 via3 cuts and 3 to 10 via4 cuts at the core, and the two VDDA stacks on the tail row 306 via2 and via3 cuts each, where the kit allows about 0.48 mA a via3 cut and 2.5 mA a via4 cut. The bias's ports leave on its metal4 spines, each extended straight up out of the bias to a channel above it, and from there VB1, VBP and VLOCM run west over the core to their nets, VB2 and FC down the gap between the core and the bias. Where these routes cross the east LO route they pass under it on short metal4 bridges. EN, FC, CLK and READY join the logic block's south pins on metal3 tracks under the channel. EN and CLK reach only gates there, so the logic block carries a kit antenna diode on each of those pins, and `make all` runs Magic's antenna check on the macro (`make macro-antenna`), because signoff runs no antenna rules. VSS reaches the core through metal4 stubs from its bottom rail and metal5 straps to its west rail, and the bias through stubs from its bottom rail. VDDA reaches the core on a 3 um metal5 strap from the ring up its axis to the tail row, the bias on its spine, and the logic block on its metal5 strap.
 
 signoff/moomix_macro.toml checks the macro for DRC in KLayout and Magic, matches it against spice/moomix_macro.spice in netgen, checks the LEF abstract against the layout, and simulates one row on the macro's C-only extraction: the static supply current with EN low from power-up, clock and LO stopped (benches/macro_leakage.sp, coils and 50 ohm sources on the bench). A planted fault drops the VB2 route from the script and must fail LVS.
 

@@ -8,15 +8,15 @@ moomix is a 2.44 GHz double-balanced downconversion mixer for the low-IF receive
 |---|---|---|---|---|
 | RFIN | south, centre | in | 0 V DC, through the input coil | RF input, matched to 50 ohm |
 | TP, TN | south, either side of RFIN | in and out | VDDA DC, through the drain tanks | drain tank terminals of the Gm stage |
-| LOP, LON | north, outer corners | in | 400 mV peak per side from 50 ohm, 30 ps edges | differential LO, AC-coupled to the quad gates |
-| IFP, IFN | north, centre | out | about 0.22 to 0.31 V DC | differential IF, each side loaded with 0.4 pF |
+| LOP, LON | north, 62 um either side of the core axis | in | 400 mV peak per side from 50 ohm, 30 ps edges | differential LO, AC-coupled to the quad gates |
+| IFP, IFN | north, 9 um either side of the core axis | out | about 0.22 to 0.31 V DC | differential IF, each side loaded with 0.4 pF |
 | CLK | east | in | 0 V to VDDA, from 50 ohm | 32 MHz sequencer clock |
 | EN | east | in | 0 V to VDDA | high to operate, low for power-down |
 | READY | east | out | 0 V to VDDA | high once the bias has settled |
-| VDDA | inner ring | supply | 1.42 to 1.58 V | analog and logic supply |
+| VDDA | south, two pins east of TN | supply | 1.42 to 1.58 V | analog and logic supply |
 | VSS | outer ring | supply | 0 V | ground |
 
-The macro is 260.2 by 189.0 um (49,178 um2). RFIN, TP and TN are 3 um wide on metal4, the LO and IF pins 1.6 um wide on metal4, and CLK, EN and READY 0.4 um wide on metal3 at a 0.8 um pitch. The LEF abstract (build/layout/moomix_macro.lef) gives each pin's exact place.
+The macro is 260.2 by 189.0 um (49,178 um2). RFIN, TP, TN and the two VDDA pins are 6 um wide on metal4, the LO and IF pins 1.6 um wide on metal4, CLK, EN and READY 0.4 um wide on metal3 at a 0.8 um pitch, and VSS is the outer ring on metal5 and metal4. The LEF abstract (build/layout/moomix_macro.lef) gives each pin's exact place.
 
 The three coils (10 nH, Q of 10 at 2.44 GHz) are outside the macro: the input coil from RFIN to VSS and the two drain tanks from VDDA to TP and TN. The figures below come from the analog top that the benches simulate, which brings out the core nets SP, SN, GP, GN, VB1, VB2, VBP, VLOCM and FC as test ports and holds the routes between the blocks as loads at least as large as the macro draws.
 

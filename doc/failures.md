@@ -109,3 +109,12 @@ DRC found the FC stack's metal3 pad 0.85 um from the coupling capacitor's bottom
 
 ## Boundary cells of the logic block without supplies
 With the six boundary cells marked dont_touch, ORFS's global_connect skipped them, and the first flow run left their VPWR and VGND unconnected in the netlist. flow/dont_touch.tcl now connects their supply pins before it marks them.
+
+## Macro stacks with one cut a level
+The first assembly passed DRC, LVS and its LEF check with every stack drawn as one cut a level, including the stacks that carry the Gm devices' drain and source currents (RFIN, TP, TN) and the core's VDDA. At fast_hot that put 2.1 to 2.3 mA through one via3 cut, about 4.5 times the kit's 0.48 mA limit, and 1.1 mA through each of the two VDDA via2 and via3 cuts, and a bench copy with the stacks' resistance added lost 1.0 dB of gain at tt. Each of these stacks now covers the whole room that its net leaves (30 to 95 via3 cuts on the RF nets, 306 via2 and via3 cuts in each VDDA stack), and the RF routes are 6 um wide.
+
+## VDDA pin out of reach in the abstract
+The first LEF gave VDDA as the inner ring on metal5, which is the top metal. The VSS ring and its obstruction enclosed it on metal5 and the obstruction covered metal4 under it, so a chip's router could not reach it. VDDA now leaves the inner ring on two 6 um metal4 pins at the south edge, under the VSS ring.
+
+## Gates on long macro routes with no diode
+EN and CLK reach the logic block's input gates over metal3 tracks of the macro that tie to no diffusion while metal3 is etched. The side-wall antenna ratio came to about 773 for EN and 402 for CLK against the kit's 400, and Magic's antenna check flagged CLK. The logic block now carries a kit diode on each pin, and `make all` runs the check on the macro. The clock pin's diode is placed after the clock tree, because a second load on the clock root made the tree try to buffer the dont_touch clock AND, which the flow refused.
