@@ -565,7 +565,9 @@ are its cases.
      - high
      - Two 6 um VDDA pins on metal4 at the south edge, joined to the inner ring by
        via4 arrays, passing under the VSS ring.
-     - The LEF check of signoff/moomix_macro.toml, and the pin table of the README.
+     - The LEF written by ``make all``, read by hand: each VDDA pin reaches the
+       boundary on metal4. signoff's LEF check matches pins to their nets' metal
+       but does not test access.
    * - M4
      - EN and CLK reach only gates over the macro's metal3 tracks: side-wall ratio
        about 773 for EN and 402 for CLK against 400. signoff runs no antenna rules.
@@ -587,6 +589,6 @@ are its cases.
      - The planted fault deletes a whole route, which LVS catches at once, while
        the slips of M1, M3 and M4 passed every check.
      - low
-     - The fault stays as the plan asks for it. M1 and M3 have no check of their
-       own beyond the cut counts and the LEF check, and M4 has the antenna check.
+     - The fault stays a dropped route, a slip that LVS must catch. M1 and M3 have
+       no automatic check of their own, and M4 has the antenna check.
      - signoff/moomix_macro.toml's faults check.
