@@ -147,14 +147,14 @@ The VGP mirror row interleaves PV1, PV2, PA and PB about its centre with dummies
 
 ## The logic block
 
-mix_logic (rtl/mix_logic.sv) holds the sequencer and the six kit cells that stand between it and the analog top in spice/moomix_system.spice. They keep the schematic's instance names and nets (xbuf_en, xgate_enable, xclock_enable, xgate, xbuf_fc and xbuf_ready), so the drawn logic is the logic that the benches simulate. `make logic` runs the block through the stock OpenROAD flow on sky130hd (flow/config.mk, slang front end) in build/logic/flow and writes two files:
+mix_logic (rtl/mix_logic.sv) holds the sequencer and the six kit cells that stand between it and the analog top in spice/moomix_system.spice. They keep the schematic's instance names and nets (xbuf_en, xgate_enable, xclock_enable, xgate, xbuf_fc and xbuf_ready), so the drawn logic is the logic that the benches simulate. A kit antenna diode (sky130_fd_sc_hd__diode_2) sits on each of the en and clk pins, because the macro reaches them over long metal3 tracks, and moomix_system holds the same two diodes. `make logic` runs the block through the stock OpenROAD flow on sky130hd (flow/config.mk, slang front end) in build/logic/flow and writes two files:
 
 | File | Contents |
 |---|---|
 | build/logic/mix_logic.gds | the flow's 6_final.gds |
 | build/logic/mix_logic.spice | the LVS netlist, subcircuit mix_logic with ports clk en fc ready VDD VSS |
 
-flow/dont_touch.tcl marks the six boundary cells dont_touch ahead of the floorplan, so no resizing, buffering or removal step changes them, and the ports are not buffered. It connects their supply pins first, because ORFS's global_connect skips a dont_touch instance. The layout therefore contains the boundary cells, the sequencer's gates with one hold buffer, a clock tree of three buffers on the gated clock, taps and fill. The sky130hd platform places no decap cells. The timing is checked at ss_n40C_1v40 and ff_n40C_1v65 with a 5% derate (flow/timing.tcl), and the clock reaches the flops through xclock_enable and the xgate clock gate.
+flow/dont_touch.tcl marks the six boundary cells and the en diode dont_touch ahead of the floorplan, so no resizing, buffering or removal step changes them, and the ports are not buffered. It connects their supply pins first, because ORFS's global_connect skips a dont_touch instance. The clk diode is added after the clock tree (flow/post_cts.tcl), because a second load on the clock root made the tree try to buffer the dont_touch clock AND. The layout therefore contains the boundary cells, the two diodes, the sequencer's gates with one hold buffer, a clock tree of three buffers on the gated clock, taps and fill. The sky130hd platform places no decap cells. The timing is checked at ss_n40C_1v40 and ff_n40C_1v65 with a 5% derate (flow/timing.tcl), and the clock reaches the flops through xclock_enable and the xgate clock gate.
 
 The die is 35 x 35 um, with the core from (2.76, 2.72) to (32.2, 32.64) um. The platform's PDN draws met1 rails and one met4 and one met5 strap a net, and a smaller core would lose the VDD straps. The met5 straps are the supply pins, which a Magic script can strap to. Coordinates are in um from the die's lower left corner.
 
@@ -171,15 +171,15 @@ The met4 straps run from y = 5.2 to 32.88 um for VDD (x from 29.1 to 30.7 um) an
 
 The LVS netlist is the flow's CDL (ORFS's 6_final.cdl target, written by write_cdl) turned by tools/cdl_spice.py into X lines of kit cells, with the tap cells left out because they hold no device. It holds no copy of a kit cell's subcircuit, so you include the kit's sky130_fd_sc_hd.spice beside it. `make logic-lvs` extracts the GDS flat in Magic and compares it in netgen, with the kit's setup file, against the netlist on the kit's cell netlists.
 
-The figures below come from `signoff sim signoff/moomix.toml flow --out build/flowcheck` on commit 056085f, which runs flow/mix_logic_flow.sh on the routed layout with its extracted parasitics. The slacks are the worse of the two Liberty corners. `make logic` and `make logic-lvs` on the same commit gave the same figures, 50 cells in the netlist, and a unique match in netgen.
+The figures below come from `make logic` on commit e82a9d9, which runs flow/mix_logic_flow.sh and times the routed layout with its extracted parasitics, as the flow bench of signoff/moomix.toml does. The slacks are the worse of the two Liberty corners. `make logic-lvs` on the same commit found 51 cells in the netlist and a unique match in netgen.
 
 | Figure | Limit | Value |
 |---|---|---|
 | Route violations (DRC and antenna) | 0 | 0 |
-| Setup slack (ns) | at least 0 | 16.99 |
-| Hold slack (ns) | at least 0 | 0.208 |
+| Setup slack (ns) | at least 0 | 17.26 |
+| Hold slack (ns) | at least 0 | 0.188 |
 
-The flow took 74 s of wall time and 87 s of CPU time (`/usr/bin/time make logic`, 2 flow threads), and `make logic-lvs` took 2 s.
+The flow took 64 s of wall time and 76 s of CPU time (`/usr/bin/time make logic`, 2 flow threads), and `make logic-lvs` took 2 s.
 
 ## The assembled macro
 
