@@ -5,7 +5,7 @@ moomix conversion gain at a 2 MHz IF
 
 .control
 save v(rfin) v(ifp) v(ifn)
-tran 4p 600n 0 4p
+tran 10p 600n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata gain.dat v(rfin) v(ifp) v(ifn)

@@ -12,7 +12,7 @@ save v(rfin) v(ifp) v(ifn)
 foreach ifreq 10 20 40 80 160 320 640
   alterparam flo = {2.44e9 - $ifreq*1e6}
   reset
-  tran 4p 150n 0 4p
+  tran 20p 150n 0 20p
   wrdata ifbw_{$ifreq}.dat v(rfin) v(ifp) v(ifn)
   destroy all
 end

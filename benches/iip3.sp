@@ -6,7 +6,10 @@ moomix two-tone IIP3
 
 .control
 save v(rfin) v(ifp) v(ifn)
-tran 2p 500n 0 2p
+tran 5p 500n 0 5p
+
+* resample onto the 5 ps grid, because ngspice can save two points at one breakpoint
+linearize v(rfin) v(ifp) v(ifn)
 set wr_singlescale
 set wr_vecnames
 wrdata iip3.dat v(rfin) v(ifp) v(ifn)

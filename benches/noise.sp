@@ -26,7 +26,7 @@ echo "if_noise_v2hz = $&if_noise_v2hz"
 alterparam freeze=0
 reset
 save v(rfin) v(ifp) v(ifn)
-tran 2p 150n 0 2p
+tran 10p 150n 0 10p
 wrdata noise_gain.dat v(rfin) v(ifp) v(ifn)
 let source_kt = 1.380649e-23*(273.15 + $temp)
 echo "source_kt = $&source_kt"

@@ -5,6 +5,10 @@ moomix power-down current after a wake-up
 .include spice/moomix_system.spice
 .include benches/system_rig.spice
 
+* Hold the breakpoint merge at its value for a 100 ps step, because the loose
+* step below would otherwise merge edges that a 100 ps run keeps apart.
+.option minbreak=1e-20
+
 * LO bursts from each EN fall to the end of its averaging window, 1823 periods
 .param lo_cycles=1823 lo_start2=3.4u lo_start3=4.6u
 
@@ -14,10 +18,18 @@ moomix power-down current after a wake-up
 * because EN falling with the clock stopped after clocked activity collapsed the
 * time step at the sequencer's output bridge. The LO runs in a burst from each EN
 * fall to the end of its averaging window, because it plays no part in the wake-up
-* and its edges would set the time step. Each burst starts on its EN edge.
+* and its edges would set the time step. Each burst starts on its EN edge. Keep it
+* there, because the LO's start leaves a supply transient that lasts several
+* hundred ns, and a burst that starts later reads a higher current in the window.
 
 .control
 save v(vdda) i(vdd) v(en) v(fc) v(ready)
+
+* let truncation error set the step
+* nostepsizelimit lifts the 100 ps step limit to a fiftieth of the run. The LO
+* bursts still take steps of a few ps, and the wake-ups between them need no
+* finer step, because every figure is an average or a charge.
+set nostepsizelimit
 tran 100p 5.4u
 let supply = -i(vdd)
 

@@ -1,20 +1,42 @@
 moomix whole circuit, EN re-enabled in mid wake-up
-.param prf1=-40 frf1=2.44e9 flo=2.43e9 lo_amp=0.4 lo_start=1.65u clk_amp={vdd}
+.param prf1=-40 frf1=2.44e9 flo=2.43e9 lo_amp=0.4 lo_start=1.78125u clk_amp={vdd}
 .param en_rise=100n en_fall=600n en_rise2=800n en_fall2=10u en_rise3=11u en_fall3=12u clk_start=0
 .include spice/moomix.spice
 .include spice/moomix_system.spice
 .include benches/system_rig.spice
+.param rf_start={lo_start}
 
-* The LO starts 250 ns ahead of the gain window to save CPU time. Its start is
-* placed so that its 243rd rising edge falls on the clock edge at 1.75 us, in the
-* second wake-up. Keep that coincidence, because it stopped this run with
-* "Timestep too small" before the sequencer's outputs were routed through wires.
+* Hold the breakpoint merge at its value for a 10 ps step, because the loose
+* step below would otherwise merge edges that a 10 ps run keeps apart.
+.option minbreak=1e-21
+
+* The LO and the RF tone start about 120 ns ahead of the gain window to save CPU
+* time. The LO starts on the clock edge at 1.78125 us, in the second wake-up, so
+* its first rising edge coincides with a clock edge. Keep that coincidence,
+* because it stopped this run with "Timestep too small" before the sequencer's
+* outputs were routed through wires.
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(rfin) v(ifp) v(ifn) v(en) v(clk) v(fc) v(ready) v(vdda)
-tran 10p 2.01u
+
+* run in three parts
+* The clock edges before EN rises and the gain window run at 10 ps, and the
+* wake-up between them at a loose step. ngspice takes the step limit afresh each
+* time it resumes from a pause, and nostepsizelimit lifts it to a fiftieth of the
+* run. Keep the first 100 ns at 10 ps, because those clock edges stop the run with
+* "Timestep too small" when a bridge output drives a gate directly, which this
+* bench must still catch.
+stop when time > 100n
+tran 10p 2u
+delete all
+set nostepsizelimit
+stop when time > 1.78125u
+resume
+delete all
+unset nostepsizelimit
+resume
 echo "reenable: transient done"
 
 * state before enable, after two clock edges
@@ -59,9 +81,11 @@ let edge_time = time[1,points-1]
 let fc_first_span = (edge_time gt en_first) * (edge_time le fc_first)
 let fc_second_span = (edge_time gt en_second) * (edge_time le fc_second)
 let ready_span = (edge_time gt en_second) * (edge_time le ready_second)
-let fc_clocks_first = mean(edge_rise * fc_first_span) * (points - 1)
-let fc_clocks = mean(edge_rise * fc_second_span) * (points - 1)
-let ready_clocks = mean(edge_rise * ready_span) * (points - 1)
+* Round each count, because the mean over a long vector leaves a residue of about
+* 1e-14 that the zero limit of count_error_clocks would catch.
+let fc_clocks_first = floor(mean(edge_rise * fc_first_span) * (points - 1) + 0.5)
+let fc_clocks = floor(mean(edge_rise * fc_second_span) * (points - 1) + 0.5)
+let ready_clocks = floor(mean(edge_rise * ready_span) * (points - 1) + 0.5)
 echo "fc_clocks_first = $&fc_clocks_first"
 echo "fc_clocks = $&fc_clocks"
 echo "ready_clocks = $&ready_clocks"

@@ -39,7 +39,7 @@ end
 * S11 with the LO running
 alterparam freeze=0
 reset
-tran 2p 150n 0 2p
+tran 4p 150n 0 4p
 wrdata s11_tran.dat v(rfs1) v(rfin)
 .endc
 .end

@@ -19,9 +19,9 @@ VCLK CLKR 0 pulse(0 {clk_amp} 0 {clk_edge} {clk_edge} {clk_period/2-clk_edge} {c
 BCLK CLKS 0 v = time > clk_start ? v(CLKR) : 0
 RCLK CLKS CLK 50
 
-* RF source behind 50 ohm
-.param rf_amp1={2*sqrt(0.1*10**(prf1/10))}
-VRF1 RFS1 0 dc 0 sin(0 {rf_amp1} {frf1})
+* RF source behind 50 ohm, started at rf_start
+.param rf_amp1={2*sqrt(0.1*10**(prf1/10))} rf_start=0
+VRF1 RFS1 0 dc 0 sin(0 {rf_amp1} {frf1} {rf_start})
 RSRC RFS1 RFIN 50
 
 * LO, differential square wave with 30 ps edges behind 50 ohm per side

@@ -310,8 +310,10 @@ block decks, while they were being built.
      - medium
      - None. The fault is the slip as planned. A later change that lifts the faulted
        gain above 6 dB makes signoff's faults check fail, so a lost catch cannot go
-       unseen.
-     - The faults bias_resistor_gain and bias_resistor_model in signoff/moomix.toml.
+       unseen. The transistor entry was later aimed at startup_quad, the shortest row
+       that the fault fails, which it misses by a wide margin at slow_cold.
+     - The faults bias_resistor_startup (startup_quad, which the long resistor fails
+       at slow_cold) and bias_resistor_model in signoff/moomix.toml.
    * - W3
      - The model's third-order term is the frozen Gm stage's alone, so the model
        leaves out the quad's nonlinearity. Its IIP3 implied by gm and g3 is +2.2, +6.8

@@ -7,6 +7,6 @@
 set wr_singlescale
 set wr_vecnames
 save v(rfin) v(ifp) v(ifn)
-tran 4p 600n 0 4p
+tran 10p 600n 0 10p
 wrdata gain.dat v(rfin) v(ifp) v(ifn)
 .endc

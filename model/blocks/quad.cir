@@ -8,6 +8,6 @@
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn)
-tran 4p 200n 0 4p
+tran 10p 200n 0 10p
 wrdata quad.dat v(ifp) v(ifn)
 .endc

@@ -37,7 +37,7 @@ alterparam lo_amp = 0.4
 alterparam flo = 2.43e9
 reset
 save i(vdd)
-tran 4p 40n 0 4p
+tran 10p 40n 0 10p
 meas tran i_wake avg i(vdd) from=10n to=40n
 let i_wake_a = -i_wake
 echo "i_wake_a = $&i_wake_a"
@@ -46,7 +46,7 @@ echo "i_wake_a = $&i_wake_a"
 alterparam fc_level = 0
 reset
 save i(vdd)
-tran 4p 40n 0 4p
+tran 10p 40n 0 10p
 meas tran i_ready avg i(vdd) from=10n to=40n
 let i_ready_a = -i_ready
 echo "i_ready_a = $&i_ready_a"

@@ -60,7 +60,7 @@ With one device per finger from Magic, the gain bench took 251 s against 72 s fo
 With the LO started at 1 us, which is also a clock edge, ngspice saved two points at the same time and tools/gain.py refused the file. The system deck now writes its data on a uniform grid with linearize.
 
 ## Time step collapse at coincident clock and LO edges
-The whole circuit with EN re-enabled in mid wake-up stopped with "Timestep too small" at 1.75 us at slow_cold and fast_hot, where a clock edge and an LO edge fall together. It did so without the bridges or d_cosim too, and did not with the LO off. This ngspice, built with XSPICE, merges breakpoints only within 1e-10 of the maximum step (4e-22 s at 4 ps), which is below double precision at microseconds, so edges meant to coincide stay a few 1e-22 s apart. Over such steps the branch current of an ideal source on a gate (the dac bridge outputs, the bench supply) does not converge. The bridge outputs now reach their buffers through kit metal-1 wire resistors, and the system rig's supply has 10 mOhm of source resistance. The reenable bench keeps a clock edge on an LO edge at a 4 ps step, so the case stays covered.
+The whole circuit with EN re-enabled in mid wake-up stopped with "Timestep too small" at 1.75 us at slow_cold and fast_hot, where a clock edge and an LO edge fall together. It did so without the bridges or d_cosim too, and did not with the LO off. This ngspice, built with XSPICE, merges breakpoints only within 1e-10 of the maximum step (4e-22 s at 4 ps), which is below double precision at microseconds, so edges meant to coincide stay a few 1e-22 s apart. Over such steps the branch current of an ideal source on a gate (the dac bridge outputs, the bench supply) does not converge. The bridge outputs now reach their buffers through kit metal-1 wire resistors, and the system rig's supply has 10 mOhm of source resistance. The system and reenable benches run their first 100 ns at a 10 ps step, where a bridge output that drives a gate directly still stops the run at slow_cold, and the reenable bench keeps a clock edge on an LO edge, so the case stays covered.
 
 ## IM3 product lost in the settling of the tail-gate filter
 After the tails were widened, the iip3 bench printed no figure at tt, fast_hot and the crossing ff_hot_low, because the 40 MHz IM3 product read 17 to 20 dB above the floor against the 21 dB that the measurement needs. A tighter reltol did not move the floor. The floor was the spectral leakage of a slow drift, falling as 1/f from -87 dBV at 15 MHz, because the tail-gate filter (35 kOhm into 2.4 pF, about 85 ns) was still settling in the 100 to 300 ns window. A window of 200 to 400 ns was still short at slow_cold, where the 10 MHz product read 19.8 dB over the floor. The window is now 300 to 500 ns, and the products clear the floor by 28 to 43 dB at the three corners.
