@@ -5,8 +5,8 @@ moomix power-down current after a wake-up
 .include spice/moomix_system.spice
 .include benches/system_rig.spice
 
-* Hold the breakpoint merge at its value for a 100 ps step, because the loose
-* step below would otherwise merge edges that a 100 ps run keeps apart.
+* Hold the breakpoint merge at its value for a 100 ps step, because ngspice
+* derives it from the step limit, which nostepsizelimit lifts below.
 .option minbreak=1e-20
 
 * LO bursts from each EN fall to the end of its averaging window, 1823 periods

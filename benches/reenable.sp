@@ -6,8 +6,8 @@ moomix whole circuit, EN re-enabled in mid wake-up
 .include benches/system_rig.spice
 .param rf_start={lo_start}
 
-* Hold the breakpoint merge at its value for a 10 ps step, because the loose
-* step below would otherwise merge edges that a 10 ps run keeps apart.
+* Hold the breakpoint merge at its value for a 10 ps step, because ngspice derives
+* it from the step limit, which this run changes twice.
 .option minbreak=1e-21
 
 * The LO and the RF tone start about 120 ns ahead of the gain window to save CPU

@@ -6,8 +6,8 @@ moomix whole circuit, wake-up and conversion
 .include benches/system_rig.spice
 .param rf_start={lo_start}
 
-* Hold the breakpoint merge at its value for a 10 ps step, because the loose
-* step below would otherwise merge edges that a 10 ps run keeps apart.
+* Hold the breakpoint merge at its value for a 10 ps step, because ngspice derives
+* it from the step limit, which this run changes twice.
 .option minbreak=1e-21
 
 * The LO and the RF tone play no part in the wake-up, so both start 100 ns ahead
