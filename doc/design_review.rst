@@ -516,6 +516,19 @@ the cases above, and each was taken up when the macro was assembled.
        configuration.
      - LVS of the macro in signoff/moomix_macro.toml, and the flow bench's route and
        slack rows on the logic block that is drawn.
+   * - Y4
+     - The macro adds a configuration (two DRCs, LVS, extraction, a row at three
+       corners, a fault), a flow run and the assembly to CI, on top of a CI that
+       already took 33 min 42 s on 8 cores against its 30-minute aim.
+     - high
+     - The benches were shortened without dropping a row, corner, sample or fault:
+       a loose step through the wake-up of the whole-circuit benches with 10 ps
+       around their clock edges and gain windows, longer steps in gain, model,
+       iip3, ifbw, s11 and noise where each figure moved under 0.05 dB or 0.5%,
+       and the transistor entry of the long-resistor fault on the start-up row.
+       Each comparison is in the bench times record.
+     - The CI script on a clean clone of commit 390be13: 11 min 57 s wall and
+       50.5 CPU minutes on 8 cores, the macro's configuration about 70 s of it.
    * - Y5
      - The macro's static current with EN low is near 1 nA at tt, about 10^4 below
        the 5 uA limit, and signoff refuses a figure that seems to lack its unit's

@@ -239,3 +239,43 @@ Every figure that the benches print is listed, as signoff prints it. The figures
 ### Effect on CI
 
 With each bench's fraction applied to its times in the CI run above, the spec check loses about 2,950 CPU-s. The faults lose about 460 CPU-s, from the model bench (three corners), seqbench (one) and the long-resistor entry on the start-up bench. That is about 57 CPU minutes in all. Starting the RF tone with the LO gives about 230 CPU-s of it, in system and reenable. mismatch is unchanged, and pdown, at about 265 s a corner here, is now the longest run, because its LO bursts must start on the EN edges.
+
+## The hard macro
+
+These times come from the CI script (`CI=true /usr/bin/time -v bash .ci/run`) on a clean clone of commit 390be13 on the 8-core development machine, with a copy of shared/ beside it and nothing else running. That commit holds the macro's configuration and the shorter benches above. The mixer's benches simulate the core and the bias as their merged extractions, and the macro's row its own C-only extraction. The bench times were read from the file times of the run folders of moomix's spec check.
+
+| Step | Time |
+|---|---|
+| Whole CI script | 11 min 57 s wall, 2,961 s user and 67 s system (50.5 CPU minutes) |
+| `make all` (logic flow, both blocks drawn and extracted, macro assembled, checked for antennas and extracted) | 84 s wall, 97 CPU-s, timed again on the same clone |
+| of which `make logic` (the OpenROAD flow) | 62 s wall, 75 CPU-s |
+| of which the macro (assembly, antenna check, extraction) | 11 s wall, 11 CPU-s |
+| pytest, 284 tests | 76 s |
+| signoff/mix_bias.toml | under 30 s |
+| signoff/mix_core.toml | under 30 s |
+| signoff/moomix.toml, spec check | 303 s |
+| signoff/moomix.toml, four planted faults with their redraws | 182 s |
+| signoff/moomix_macro.toml (DRC 12 s, LVS 6 s, pex 6 s, LEF 1 s, spec 38 s, fault 6 s) | about 70 s |
+
+| Bench | tt (s) | slow_cold (s) | fast_hot (s) |
+|---|---|---|---|
+| pdown | 245 | 230 | 231 |
+| model | 83 | 88 | 86 |
+| iip3 | 53 | 51 | 51 |
+| ifbw | 39 | 40 | 37 |
+| gain | 34 | 32 | 34 |
+| reenable | 33 | 34 | 33 |
+| system | 30 | 31 | 29 |
+| startup | 28 | 24 | 28 |
+| s11 | 21 | 21 | 24 |
+| leakage | 14 | 16 | 13 |
+| power | 11 | | |
+| ringdown | 9 | 9 | 8 |
+| noise | 8 | 8 | 8 |
+| bias_loop, bias_pdown, oppoint | 0 to 2 | 0 to 2 | 0 to 2 |
+| mismatch, each of 10 samples at tt | 34 to 37 | | |
+| seqbench (no corner) | 51 | | |
+| flow (no corner) | 56 | | |
+
+The macro's own row (macro_leakage at three corners) took 38 s of wall time in all, and its run folders were not kept, so it has no row in the table. The whole CI took under half of its 30-minute aim on 8 cores. Each run took less time than the same run in the earlier CI runs above, by more than the fractions of the section above predict. The cause was not measured. The runs of that section, with at most three sharing the machine, also took about half the time that CI had recorded. pdown is the longest run, and it sets the spec check's wall time.
+
