@@ -69,27 +69,29 @@ The benches also probe the core nets TP, TN, SP, SN, GP, GN, VB1, VB2, VBP, VLOC
 
 ## Results
 
-The datasheet, doc/datasheet.md, gives every figure with its conditions, the wake-up, the power-down figures, the compression point, the gain against LO drive, the model and the layout. The figures below come from `signoff run signoff/moomix.toml` in the CI script (`bash .ci/run`) on a clean clone of commit 2766505, with the core and the bias both simulated as their drawn layouts' extractions (fingers merged, every parasitic capacitor kept) and the top, the coils and the sequencer's cells as schematics. The corners are tt (1.5 V, 25 C), slow_cold (ss, 1.42 V, -40 C, high R and C) and fast_hot (ff, 1.58 V, 85 C, low R and C).
+The datasheet, doc/datasheet.md, gives every figure with its conditions, the wake-up, the power-down figures, the compression point, the gain against LO drive, the model and the layout. The figures below come from `signoff run` in the CI script (`bash .ci/run`) on a clean clone of commit d646f59. The mixer's rows come from signoff/moomix.toml, with the core and the bias both simulated as their drawn layouts' extractions (fingers merged, every parasitic capacitor kept) and the top, the coils, the route loads and the sequencer's cells as schematics. The macro's rows come from signoff/moomix_macro.toml on the assembled macro's extraction. The corners are tt (1.5 V, 25 C), slow_cold (ss, 1.42 V, -40 C, high R and C) and fast_hot (ff, 1.58 V, 85 C, low R and C).
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Conversion gain, 2 MHz IF (dB) | at least 6 | 11.65 | 11.52 | 12.15 |
-| S11, 2.400 to 2.4835 GHz (dB) | at most -8 | -34.4 | -24.0 | -20.2 |
+| Conversion gain, 2 MHz IF (dB) | at least 6 | 11.65 | 11.52 | 12.16 |
+| S11, 2.400 to 2.4835 GHz (dB) | at most -8 | -34.4 | -24.1 | -20.2 |
 | IIP3, -30 dBm tones (dBm) | at least -8 | 3.3 | 5.2 | 1.3 |
-| IF -3 dB bandwidth (MHz) | at least 60 | 212 | 177 | 276 |
+| IF -3 dB bandwidth (MHz) | at least 60 | 211 | 176 | 274 |
 | Active power (mW) | at most 10 at tt | 8.23 | | |
 | Power-down current 0.5 us after EN falls, sequencer included (uA) | at most 5 | 0.465 | 0.436 | 0.431 |
-| Gm bias error 1 us after EN (%) | at most 2 | 0.0002 | 0.009 | 0.0001 |
-| Quad bias error 1 us after EN (%) | at most 2 | 0.028 | 0.48 | 0.014 |
-| Quad common-mode error 1 us after EN (%) | at most 2 | 0.005 | 0.022 | 0.003 |
-| Gain after wake-up, whole circuit with sequencer (dB) | at least 6 | 11.64 | 11.51 | 12.15 |
-| Model gain less transistor gain (dB) | -1 to 1 | 0.02 | 0.01 | 0.04 |
-| Model conversion gain (dB) | at least 6 | 11.67 | 11.53 | 12.20 |
+| Gm bias error 1 us after EN (%) | at most 2 | 0.0002 | 0.010 | 0.0001 |
+| Quad bias error 1 us after EN (%) | at most 2 | 0.032 | 0.59 | 0.016 |
+| Quad common-mode error 1 us after EN (%) | at most 2 | 0.006 | 0.026 | 0.003 |
+| Gain after wake-up, whole circuit with sequencer (dB) | at least 6 | 11.65 | 11.51 | 12.17 |
+| Model gain less transistor gain (dB) | -1 to 1 | 0.02 | 0.00 | 0.04 |
+| Model conversion gain (dB) | at least 6 | 11.66 | 11.52 | 12.20 |
 | Bias block alone in power-down (uA) | at most 5 | 0.37 | 0.35 | 0.37 |
 | Tail-current loop peaking (dB) | at most 1 | 0.0 | 0.0 | 0.24 |
 | DSB noise figure, estimate (dB) | stretch, at most 12 | 9.5 | 10.9 | 8.2 |
+| Macro static current, EN low, clock and LO stopped (nA) | at most 5000 | 1.05 | 2.12 | 17.8 |
+| Macro area (um2) | at most 60000 | 49178 | | |
 
-Every other row of signoff/moomix.toml is met too, and the datasheet lists them. The sequencer's benches report no failure and no unknown output, and the stock OpenROAD flow routed it (mix_seq alone at that commit) with no violation and no negative slack. signoff/mix_core.toml passes DRC and LVS on the drawn core (18,598 um2) and signoff/mix_bias.toml on the drawn bias (12,094 um2), and all three configurations ended in SIGNOFF PASS in that run. Four planted faults, a multiplier with unclamped gates, a multiplier resistor 2.5 times too long (two entries), a dropped quad gate strap and READY raised at the fast-charge release, are caught by signoff's faults check. Each bias fault edits the schematic and layout/mix_bias.tcl together and redraws the bias in signoff's copy.
+Every other row of signoff/moomix.toml is met too, and the datasheet lists them. The sequencer's benches report no failure and no unknown output, and the stock OpenROAD flow routes the logic block with no violation and no negative slack (setup 17.27 ns, hold 0.188 ns). signoff/mix_core.toml passes DRC and LVS on the drawn core (18,598 um2), signoff/mix_bias.toml on the drawn bias (12,094 um2) and signoff/moomix_macro.toml on the assembled macro, with its LEF, and all four configurations ended in SIGNOFF PASS in that run. Five planted faults are caught by signoff's faults check: a multiplier with unclamped gates, a multiplier resistor 2.5 times too long (two entries, on the start-up row and on the model's gain), a dropped quad gate strap, READY raised at the fast-charge release, and a dropped VB2 route in the macro. Each bias fault edits the schematic and layout/mix_bias.tcl together and redraws the bias in signoff's copy. The whole CI script took 12 min 20 s on the 8-core development machine, 53 CPU minutes.
 
 Nothing of the specification is pending. signoff/pending is empty, and CI prints it.
 

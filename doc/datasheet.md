@@ -36,27 +36,27 @@ The corners are tt (typical, 1.5 V, 25 C), slow_cold (ss, 1.42 V, -40 C, high re
 
 ## Electrical characteristics
 
-Every figure below is from the transistors unless the source says the model. "Extracted" means that the core and the bias are both simulated as their drawn layouts' extractions with every parasitic capacitor, and the top, the coils and the sequencer's cells as schematics. The extracted figures come from `signoff run signoff/moomix.toml` in the CI script on a clean clone of commit 2766505. The schematic figures come from `signoff sim signoff/moomix.toml gain s11 iip3 ifbw --schematic --corner tt,slow_cold,fast_hot` on commit db863d3, before the bias was drawn and RZ was added to it, so the two rows of each pair show what the layout of the core costs. The rows whose source names a make target come from that target's own run with the same circuits, on the commit that its record names (Input compression, and Active power at every corner, among the project's recorded runs).
+Every figure below is from the transistors unless the source says the model. "Extracted" means that the core and the bias are both simulated as their drawn layouts' extractions with every parasitic capacitor, and the top, the coils and the sequencer's cells as schematics. The extracted figures come from `signoff run signoff/moomix.toml` in the CI script on a clean clone of commit d646f59, with the route loads of the analog top at or above the routes that the macro draws. The schematic figures come from `signoff sim signoff/moomix.toml gain s11 iip3 ifbw --schematic --corner tt,slow_cold,fast_hot` on commit db863d3, before the bias was drawn and RZ was added to it, so the two rows of each pair show what the layout of the core costs. The rows whose source names a make target come from that target's own run with the same circuits, on the commit that its record names (Input compression, and Active power at every corner, among the project's recorded runs).
 
 | Figure | Condition | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|---|
-| Conversion gain, 2 MHz IF | RF pin to differential IF, -40 dBm | at least 6 dB | 11.65 | 11.52 | 12.15 | extracted |
+| Conversion gain, 2 MHz IF | RF pin to differential IF, -40 dBm | at least 6 dB | 11.65 | 11.52 | 12.16 | extracted |
 | Conversion gain, 2 MHz IF | as above | | 12.90 | 12.73 | 13.34 | schematic |
-| S11, 2.400 to 2.4835 GHz, worst | quad frozen in either state | at most -8 dB | -34.4 | -24.0 | -20.2 | extracted |
+| S11, 2.400 to 2.4835 GHz, worst | quad frozen in either state | at most -8 dB | -34.4 | -24.1 | -20.2 | extracted |
 | S11, 2.400 to 2.4835 GHz, worst | as above | | -27.5 | -22.7 | -20.5 | schematic |
 | Two-tone IIP3 | -30 dBm tones, worse side | at least -8 dBm | 3.3 | 5.2 | 1.3 | extracted |
 | Two-tone IIP3 | as above | | 2.2 | 2.4 | 0.2 | schematic |
 | Input 1 dB compression point (dBm) | one tone, 2 MHz IF, gain 1 dB below its value at -40 dBm | | -9.6 | -7.9 | -11.1 | extracted, make compression |
-| IF -3 dB bandwidth | 10 to 640 MHz IF ladder | at least 60 MHz | 212 | 177 | 276 | extracted |
+| IF -3 dB bandwidth | 10 to 640 MHz IF ladder | at least 60 MHz | 211 | 176 | 274 | extracted |
 | IF -3 dB bandwidth | as above | | 228 | 188 | 305 | schematic |
 | Active power | LO running | at most 10 mW at tt | 8.23 | | | extracted |
 | IF DC level | each side | | 0.26 V | | | extracted |
 | Active power, every corner (mW) | LO running | | 8.23 | 6.78 | 11.25 | extracted, make power-corners |
 | IF DC level, every corner | mean of both sides | | 0.263 V | 0.315 V | 0.224 V | extracted, make power-corners |
-| Gain after wake-up, whole circuit with the sequencer | 100 ns after READY, 10 MHz IF | at least 6 dB | 11.64 | 11.51 | 12.15 | extracted |
-| Gain after EN re-enabled in mid wake-up | 100 ns after READY | at least 6 dB | 11.64 | 11.51 | 12.16 | extracted |
+| Gain after wake-up, whole circuit with the sequencer | 100 ns after READY, 10 MHz IF | at least 6 dB | 11.65 | 11.51 | 12.17 | extracted |
+| Gain after EN re-enabled in mid wake-up | 100 ns after READY | at least 6 dB | 11.66 | 11.53 | 12.17 | extracted |
 | DSB noise figure, estimate | .noise, quad frozen | 12 dB, stretch | 9.5 | 10.9 | 8.2 | extracted |
-| Ringdown of the RF stage | 10 ns after a current kick | at most -20 dB | -74.5 | -74.5 | -73.9 | extracted |
+| Ringdown of the RF stage | 10 ns after a current kick | at most -20 dB | -74.3 | -74.3 | -73.9 | extracted |
 | Tail-current loop peaking | closed loop in mix_bias | at most 1 dB | 0.0 | 0.0 | 0.24 | extracted |
 | Saturation margin of M1, M2, the tails and the switches | LO quiet | at least 0 mV | 81 | 65 | 124 | extracted |
 | Saturation margin of the bias devices | LO quiet | at least 0 mV | 239 | 67 | 357 | extracted |
@@ -164,7 +164,7 @@ The model's parameters at each corner, its sweeps and the transistor points besi
 
 ## Layout
 
-The drawn core holds the Gm stage, the quad with its tails, the coupling and LO capacitors, the gate resistors and the IF loads, on 18,598 um2. layout/mix_core.tcl places the kit's device generators in Magic. The quad is a common-centroid array of two rows with end dummies, the tails are interleaved, and the loads and filter capacitors are mirrored. The drawn bias holds the beta multiplier, its start-up and power-down clamps, the replicas and the filters on 12,094 um2, drawn by layout/mix_bias.tcl with the same paint helpers. Its VGP mirror row is interleaved with end dummies, MA and MB stand in common centroid, MC2 sits between mirrored halves of MC3 and MC4, and PZ with PO and PBP with PTR are pairs. Both blocks pass DRC in KLayout and Magic and match their schematics in netgen (signoff/mix_core.toml and signoff/mix_bias.toml, SIGNOFF PASS in the CI run of commit 2766505). The coils are outside the macro.
+The drawn core holds the Gm stage, the quad with its tails, the coupling and LO capacitors, the gate resistors and the IF loads, on 18,598 um2. layout/mix_core.tcl places the kit's device generators in Magic. The quad is a common-centroid array of two rows with end dummies, the tails are interleaved, and the loads and filter capacitors are mirrored. The drawn bias holds the beta multiplier, its start-up and power-down clamps, the replicas and the filters on 12,094 um2, drawn by layout/mix_bias.tcl with the same paint helpers. Its VGP mirror row is interleaved with end dummies, MA and MB stand in common centroid, MC2 sits between mirrored halves of MC3 and MC4, and PZ with PO and PBP with PTR are pairs. Both blocks pass DRC in KLayout and Magic and match their schematics in netgen (signoff/mix_core.toml and signoff/mix_bias.toml, SIGNOFF PASS in the CI run of commit d646f59). The coils are outside the macro.
 
 ![Drawn core](mix_core_layout.png)
 
@@ -174,11 +174,11 @@ The drawn core, rendered from the GDS that `make layout` builds (`make layout-pn
 
 The drawn bias, rendered from its GDS (`make bias-layout-png`). The transistor rows are on the left, NMOS below and PMOS above, each net's metal4 spine in the middle, and the resistors and MIM capacitors on the right.
 
-The macro places the core, the bias and the logic block (the sequencer and its six boundary cells, taken through the OpenROAD flow) inside a VSS and VDDA ring on 49,178 um2, with every route between them drawn by layout/moomix_macro.tcl. It passes DRC in KLayout and Magic, matches spice/moomix_macro.spice in netgen, and its LEF abstract matches the layout (signoff/moomix_macro.toml, SIGNOFF PASS on commit ea5078b).
+The macro places the core, the bias and the logic block (the sequencer and its six boundary cells, taken through the OpenROAD flow) inside a VSS and VDDA ring on 49,178 um2, with every route between them drawn by layout/moomix_macro.tcl. It passes DRC in KLayout and Magic, matches spice/moomix_macro.spice in netgen, and its LEF abstract matches the layout (signoff/moomix_macro.toml, SIGNOFF PASS in the CI run of commit d646f59).
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Static supply current of the extracted macro, EN low from power-up, clock and LO stopped (nA) | at most 5000 | 1.06 | 2.13 | 17.8 |
+| Static supply current of the extracted macro, EN low from power-up, clock and LO stopped (nA) | at most 5000 | 1.05 | 2.12 | 17.8 |
 
 ![Assembled macro](moomix_macro_layout.png)
 

@@ -2,7 +2,7 @@
 
 The analog top (spice/moomix.spice) that every mixer bench simulates holds the routes between the blocks and to the pins as capacitors to VSS in moomix_routes. The macro (layout/moomix_macro.tcl) now draws those routes, so each load was compared with the parasitic capacitance of the same net in the macro's C-only extraction.
 
-The figures come from the extracted layout of commit e82a9d9. `make all` built and extracted the macro (build/layout/moomix_macro.spice, C only, as signoff extracts it), and `make route-loads` took the core's and the bias's own wiring (their merged extractions) off each net and read each estimate from moomix_routes. Every capacitor of a net counts, the couplings to other nets included, so the drawn route reads as a load to ground. The estimate column shows the loads as they now stand.
+The figures come from the extracted layout of commit e82a9d9, whose layout and route loads commit d646f59 holds unchanged. `make all` built and extracted the macro (build/layout/moomix_macro.spice, C only, as signoff extracts it), and `make route-loads` took the core's and the bias's own wiring (their merged extractions) off each net and read each estimate from moomix_routes. Every capacitor of a net counts, the couplings to other nets included, so the drawn route reads as a load to ground. The estimate column shows the loads as they now stand.
 
 | Net | Estimate (fF) | Macro (fF) | Blocks (fF) | Drawn route (fF) | Estimate holds |
 |---|---|---|---|---|---|
