@@ -277,5 +277,5 @@ These times come from the CI script (`CI=true /usr/bin/time -v bash .ci/run`) on
 | seqbench (no corner) | 51 | | |
 | flow (no corner) | 56 | | |
 
-The macro's own row (macro_leakage at three corners) took 38 s of wall time in all, and its run folders were not kept, so it has no row in the table. The whole CI took under half of its 30-minute aim on 8 cores. Each run took less time than the same run in the earlier CI runs above, by more than the fractions of the section above predict. The cause was not measured. The runs of that section, with at most three sharing the machine, also took about half the time that CI had recorded. pdown is the longest run, and it sets the spec check's wall time.
+A second run of the CI script on a clean clone of commit d646f59, which changed only documents, took 12 min 20 s wall, 3,116 s user and 71 s system (53.1 CPU minutes), with the spec check of signoff/moomix.toml at 318 s and its faults at 192 s. The macro's own row (macro_leakage at three corners) took 38 s of wall time in all, and its run folders were not kept, so it has no row in the table. The whole CI took under half of its 30-minute aim on 8 cores. Each run took less time than the same run in the earlier CI runs above, by more than the fractions of the section above predict. The cause was not measured. The runs of that section, with at most three sharing the machine, also took about half the time that CI had recorded. pdown is the longest run, and it sets the spec check's wall time.
 
