@@ -96,3 +96,42 @@ def test_refuses_an_ac_sweep(tmp_path):
     result = run_tool("gain.py", path, *BENCH)
     assert result.returncode == 1
     assert "a time axis is needed" in result.stderr
+
+
+def receiver_run(path, stage_db, gain_db=25.0):
+    """Transient of a receiver whose LNA output carries the RF tone stage_db over its input pin."""
+    time = nonuniform_time(620e-9, 2.5e-12, seed=9)
+    pin = 3.16e-3 * np.cos(2 * np.pi * F_RF * time)
+    stage = 3.16e-3 * 10 ** (stage_db / 20) * np.cos(2 * np.pi * F_RF * time + 2.0)
+    difference = 3.16e-3 * 10 ** (gain_db / 20) * np.cos(2 * np.pi * (F_RF - F_LO) * time)
+    return write_wrdata(path, {
+        "time": time,
+        "v(lnain)": pin,
+        "v(rfin)": stage + 3e-3 * np.cos(2 * np.pi * F_LO * time),
+        "v(ifp)": 0.2 + difference / 2,
+        "v(ifn)": 0.2 - difference / 2,
+    })
+
+
+@pytest.mark.parametrize("stage_db", [14.5, -6.0])
+def test_reads_the_gain_into_a_stage(tmp_path, stage_db):
+    path = receiver_run(tmp_path / "rx_gain.txt", stage_db)
+    result = run_tool("gain.py", path, "--rf", "lnain", "--stage", "rfin", *BENCH)
+    assert result.returncode == 0
+    found = figures(result.stdout)
+    assert found["stage_gain_db"] == pytest.approx(stage_db, abs=0.05)
+    assert found["conv_gain_db"] == pytest.approx(25.0, abs=0.05)
+
+
+def test_prints_no_stage_gain_unless_asked(tmp_path):
+    path = receiver_run(tmp_path / "rx_gain.txt", 14.5)
+    result = run_tool("gain.py", path, "--rf", "lnain", *BENCH)
+    assert "stage_gain_db" not in figures(result.stdout)
+
+
+def test_refuses_a_missing_stage_column(tmp_path):
+    path = receiver_run(tmp_path / "rx_gain.txt", 14.5)
+    result = run_tool("gain.py", path, "--rf", "lnain", "--stage", "lout", *BENCH)
+    assert result.returncode == 1
+    assert "no column 'lout'" in result.stderr
+    assert "stage_gain_db" not in result.stdout

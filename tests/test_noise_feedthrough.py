@@ -42,6 +42,20 @@ def test_noise_figure_known_answer(tmp_path):
     assert found["nf_rf_db"] == pytest.approx(10 * math.log10(3.0), abs=0.01)
 
 
+def test_noise_takes_the_gain_from_another_pin(tmp_path):
+    # The receiver's pin is LNAIN; a 6 dB louder RFIN column must not be read
+    gain_db = 12.0
+    if_noise = 2 * KT * 50 * 10 ** (gain_db / 10)
+    data = mixer_run(tmp_path / "gain.dat", gain_db)
+    table = np.loadtxt(data, skiprows=1)
+    write_wrdata(data, {"time": table[:, 0], "v(lnain)": table[:, 1], "v(rfin)": 2 * table[:, 1],
+                        "v(ifp)": table[:, 2], "v(ifn)": table[:, 3]})
+    log = noise_log(tmp_path / "run.log", 3.0, if_noise)
+    result = run_tool("noise.py", data, "--log", log, "--rf", "lnain", "--f-rf", "2.44g", "--f-lo", "2.43g", *WINDOW)
+    assert result.returncode == 0
+    assert figures(result.stdout)["nf_dsb_db"] == pytest.approx(10 * math.log10(4.0), abs=0.02)
+
+
 def test_noise_figure_falls_with_gain(tmp_path):
     # 6 dB more gain quarters the IF term
     if_noise = 2 * KT * 50 * 10 ** (12.0 / 10)

@@ -34,12 +34,23 @@ def conversion_gain(table, rf, positive, negative, f_rf, f_lo, start, stop):
     return 20 * math.log10(if_tone.amplitude / rf_tone.amplitude)
 
 
+def stage_gain(table, rf, stage, f_rf, f_lo, start, stop):
+    """Gain in dB from the RF pin tone to the RF tone at a node inside the chain."""
+    base = base_frequency([f_rf, f_lo])
+    expected = products([f_rf], [f_lo], 3)
+    pin = Spectrum(table.axis, table.real(rf), base, start, stop).tone(f_rf, expected)
+    node = Spectrum(table.axis, table.real(stage), base, start, stop).tone(f_rf, expected)
+    progress(f"{stage} {node.amplitude * 1e3:.4g} mV at {f_rf / 1e9:.6g} GHz ({node.margin_db:.0f} dB over floor)")
+    return 20 * math.log10(node.amplitude / pin.amplitude)
+
+
 def main(argv=None):
     parse = parser("Conversion gain from the RF pin to the differential IF.")
     parse.add_argument("file", help="wrdata transient")
     parse.add_argument("--rf", default="rfin", help="RF pin column (default rfin)")
     parse.add_argument("--pos", default="ifp", help="positive IF column (default ifp)")
     parse.add_argument("--neg", default="ifn", help="negative IF column (default ifn)")
+    parse.add_argument("--stage", help="an RF node inside the chain, whose RF tone over the RF pin's is printed as stage_gain_db")
     parse.add_argument("--f-rf", required=True, type=quantity, help="RF frequency, Hz")
     add_lo_window(parse)
     options = parse.parse_args(argv)
@@ -50,6 +61,9 @@ def main(argv=None):
         gain = conversion_gain(table, options.rf, options.pos, options.neg,
                                options.f_rf, options.f_lo, options.start, options.stop)
         emit("conv_gain_db", gain)
+        if options.stage:
+            emit("stage_gain_db", stage_gain(table, options.rf, options.stage, options.f_rf, options.f_lo,
+                                             options.start, options.stop))
 
     run(measure)
 

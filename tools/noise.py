@@ -46,6 +46,7 @@ def main(argv=None):
     parse = parser("DSB noise figure from frozen-quad .noise runs and a conversion gain run.")
     parse.add_argument("file", help="wrdata transient for the conversion gain")
     parse.add_argument("--log", default="run.log", help="ngspice log with rf_noise_factor, if_noise_v2hz and source_kt")
+    parse.add_argument("--rf", default="rfin", help="RF pin column (default rfin)")
     parse.add_argument("--f-rf", required=True, type=quantity, help="RF frequency, Hz")
     add_lo_window(parse)
     options = parse.parse_args(argv)
@@ -53,7 +54,7 @@ def main(argv=None):
     def measure():
         values = logged(options.log, ["rf_noise_factor", "if_noise_v2hz", "source_kt"])
         table = read(options.file)
-        gain_db = conversion_gain(table, "rfin", "ifp", "ifn", options.f_rf, options.f_lo,
+        gain_db = conversion_gain(table, options.rf, "ifp", "ifn", options.f_rf, options.f_lo,
                                   options.start, options.stop)
         progress(f"RF stage factor {values['rf_noise_factor']:.4g}, IF noise {values['if_noise_v2hz']:.4g} V2/Hz, "
                  f"gain {gain_db:.3f} dB")
