@@ -17,6 +17,7 @@ include make/crossings.mk
 include make/model.mk
 include make/plots.mk
 include make/curves.mk
+include make/bias_ibl.mk
 
 # Run the mixer's benches at the typical corner in parallel, then print their figures
 # pdown, reenable, mismatch and the flow take longest and run with make signoff.

@@ -6,7 +6,7 @@ VDD VDDA 0 {vdd}
 VEN EN 0 {vdd}
 VFC FC 0 0
 
-XBIAS EN FC VB1 VB2 VBP VLOCM VDDA 0 mix_bias
+XBIAS EN FC VB1 VB2 VBP VLOCM IBL VDDA 0 mix_bias
 
 * loads of the core's gates
 CB1 VB1 0 1.8p

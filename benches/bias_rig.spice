@@ -20,7 +20,7 @@ rlp nlp tp {w0*lcoil/q}
 ln vtn nln {lcoil}
 rln nln tn {w0*lcoil/q}
 
-xbias en fc vb1 vb2 vbp vlocm vddb 0 mix_bias
+xbias en fc vb1 vb2 vbp vlocm ibl vddb 0 mix_bias
 xcore rfin tp tn sp sn gp gn lop lon ifp ifn vb1 vb2 vbp vlocm fc vdda 0 mix_core
 cifp ifp 0 0.4p
 cifn ifn 0 0.4p

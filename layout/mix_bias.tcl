@@ -276,6 +276,8 @@ set n_rows {
 # PMOS rows, PZ with PO and PBP with PTR as pairs on a shared source, each on its own gate.
 # Every finger keeps the schematic's width, because a narrower finger of the same
 # total moves the kit model's threshold and with it each mirror ratio.
+# PL stands with one finger at the west end of the VGP row and two beside PI, behind a
+# dummy of their own, so its centroid falls on PB.
 set p_rows [list {
     {PZO 2.5 0.25 2 {Z VDDA X} Z}
     {PBTR 10 0.25 2 {VBPR VDDA ST} VBPR}
@@ -289,6 +291,7 @@ set p_rows [list {
     {KBP 1 0.15 1 {VBP VDDA} EN}
 } {
     {DUMMY 8 0.5 1 {VDDA VDDA} VDDA}
+    {PL 8 0.5 1 {IBL VDDA} VGP}
     {PV1 8 0.5 1 {VB1R VDDA} VGP}
     {PV2 8 0.5 1 {VB2R VDDA} VGP}
     {PA 8 0.5 1 {VGN VDDA} VGP}
@@ -300,12 +303,15 @@ set p_rows [list {
     {PB 8 0.5 1 {VDDA VGP} VGP}
     {PV2 8 0.5 1 {VDDA VB2R} VGP}
     {PV1 8 0.5 1 {VDDA VB1R} VGP}
+    {DUMMY 8 0.5 1 {VDDA VDDA} VDDA}
+    {PL 8 0.5 1 {VDDA IBL} VGP}
+    {PL 8 0.5 1 {VDDA IBL} VGP}
     {PI 2 0.5 1 {VDDA A} VGP}
     {DUMMY 8 0.5 1 {VDDA VDDA} VDDA}
 }]
 
-# Spines, VSS and VDDA nearest the rows and the nets of resistors and capacitors last
-set spine_nets {VSS VDDA VGP VGN ENB EN FC Z NR1 X VBPR VBP VB1R VB1 VB2R VB2 SR ST SU A AZ VLOCM}
+# Spines, VSS and VDDA nearest the rows, then the nets of resistors and capacitors, and IBL last
+set spine_nets {VSS VDDA VGP VGN ENB EN FC Z NR1 X VBPR VBP VB1R VB1 VB2R VB2 SR ST SU A AZ VLOCM IBL}
 set row_right 0
 foreach devices [concat $n_rows $p_rows] {
     set row_right [expr {max($row_right, [row_width $devices])}]
@@ -366,39 +372,49 @@ stack 1 4 [expr {$vdda_x - 0.2}] [expr {$p_ring_high - 0.5}] [expr {$vdda_x + 0.
 used [expr {$vdda_x - 0.26}] [expr {$p_ring_high - 0.6}] [expr {$vdda_x + 0.26}] $p_ring_high
 dict lappend spans VDDA [expr {$p_ring_high - 0.3}]
 
-# Resistors in columns right of the spines, name width length nets, bottom end first
+# Resistors in columns right of the spines, each column from the bottom, name width length nets, bottom end first
+# The short resistors stand above the long ones in three columns, because the block
+# must end west of the macro's VDDA ring.
 set spine_right [expr {[dict get $spine_x [lindex $spine_nets end]] + 1.5}]
-set resistors [list \
-    [list R1 1p41 $r1_l {VSS NR1}] \
-    [list R2 0p35 70 {VSS X}] \
-    [list RF3 0p35 34 {VBP VBPR}] \
-    [list RF1 0p35 24 {VB1 VB1R}] \
-    [list RF2 0p35 20 {VB2 VB2R}] \
-    [list RH 0p35 7 {SR ST}] \
-    [list RZ 0p69 4.2 {A AZ}]]
+set resistor_columns [list \
+    [list [list R1 1p41 $r1_l {VSS NR1}] [list RH 0p35 7 {SR ST}] [list RZ 0p69 4.2 {A AZ}]] \
+    [list [list R2 0p35 70 {VSS X}] [list RF2 0p35 20 {VB2 VB2R}]] \
+    [list [list RF3 0p35 34 {VBP VBPR}] [list RF1 0p35 24 {VB1 VB1R}]]]
 set rail_low 0
 set res_floor 1.5
+set res_gap 1.0
 set cursor $spine_right
-foreach entry $resistors {
-    lassign $entry name width length nets
-    set half [expr {[string map {p .} $width] / 2.0 + 0.775}]
-    set head [expr {$width eq "1p41" ? 0.655 : 0.125}]
+foreach column $resistor_columns {
+    # Centre the column on its widest resistor
+    set half 0
+    foreach entry $column {
+        set half [expr {max($half, [string map {p .} [lindex $entry 1]] / 2.0 + 0.775)}]
+    }
     set x [expr {$cursor + $half}]
-    set y [expr {$res_floor + $length / 2.0 + 2.86}]
-    place sky130_fd_pr__res_high_po_$width [list l $length] $x $y
-    foreach end {-1 1} net $nets {
-        set hy [expr {$y + $end * ($length / 2.0 + 1.0)}]
-        if {$net eq "VSS"} {
-            rect m1 [expr {$x - $head}] [expr {$rail_low + 0.1}] [expr {$x + $head}] $hy
-            stack 1 4 [expr {$x - 0.2}] [expr {$rail_low + 0.2}] [expr {$x + 0.2}] [expr {$rail_low + 0.6}]
-            used [expr {$x - 0.26}] $rail_low [expr {$x + 0.26}] [expr {$rail_low + 0.8}]
-            continue
+
+    # Stack the column, each end's stub kept within its own resistor's span
+    set base $res_floor
+    foreach entry $column {
+        lassign $entry name width length nets
+        set head [expr {$width eq "1p41" ? 0.655 : 0.125}]
+        set y [expr {$base + $length / 2.0 + 2.86}]
+        set top [expr {$base + $length + 5.72}]
+        place sky130_fd_pr__res_high_po_$width [list l $length] $x $y
+        foreach end {-1 1} net $nets {
+            set hy [expr {$y + $end * ($length / 2.0 + 1.0)}]
+            if {$net eq "VSS"} {
+                rect m1 [expr {$x - $head}] [expr {$rail_low + 0.1}] [expr {$x + $head}] $hy
+                stack 1 4 [expr {$x - 0.2}] [expr {$rail_low + 0.2}] [expr {$x + 0.2}] [expr {$rail_low + 0.6}]
+                used [expr {$x - 0.26}] $rail_low [expr {$x + 0.26}] [expr {$rail_low + 0.8}]
+                continue
+            }
+            set sy [slot $hy [expr {$base - 0.3}] [expr {$top - 0.2}] [dict get $spine_x $net] [expr {$x + 0.26}]]
+            column_via $x [expr {$hy - 0.19}] [expr {$hy + 0.19}]
+            rect m2 [expr {$x - 0.13}] [expr {min($hy, $sy) - 0.2}] [expr {$x + 0.13}] [expr {max($hy, $sy) + 0.2}]
+            via via2 [expr {$x - 0.2}] [expr {$sy - 0.2}] [expr {$x + 0.2}] [expr {$sy + 0.2}]
+            stub $net $sy [expr {$x + 0.26}]
         }
-        set sy [slot $hy 1.2 200 [dict get $spine_x $net] [expr {$x + 0.26}]]
-        column_via $x [expr {$hy - 0.19}] [expr {$hy + 0.19}]
-        rect m2 [expr {$x - 0.13}] [expr {min($hy, $sy) - 0.2}] [expr {$x + 0.13}] [expr {max($hy, $sy) + 0.2}]
-        via via2 [expr {$x - 0.2}] [expr {$sy - 0.2}] [expr {$x + 0.2}] [expr {$sy + 0.2}]
-        stub $net $sy [expr {$x + 0.26}]
+        set base [expr {$top + $res_gap}]
     }
     set cursor [expr {$x + $half + 0.4}]
 }

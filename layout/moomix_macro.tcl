@@ -149,7 +149,7 @@ foreach y {30 60 90} {
 }
 
 # Strap VSS into the bias, from its bottom rail
-foreach x {190 215 240} {
+foreach x {200 220 240} {
     rect m4 [expr {$x - 1.5}] 1.1 [expr {$x + 1.5}] [expr {$bias_y + 0.3}]
     via4_area [expr {$x - 1.5}] 1.1 [expr {$x + 1.5}] 3.9
 }
@@ -219,7 +219,7 @@ proc lane {spine_x spine_top y} {
 }
 
 # Bias VDDA east to the ring
-set x [lane 40.36 98.6 $lane_vdda]
+set x [lane 50.52 99.5 $lane_vdda]
 via4 $x $lane_vdda
 set ring_x [expr {$width - 7.5}]
 wire m5 1.6 $x $lane_vdda $ring_x $lane_vdda
@@ -231,15 +231,24 @@ set bridge_east [expr {$core_x + $lo_offset + 3.4}]
 set gap_fc [expr {$bridge_east}]
 set gap_vb2 [expr {$gap_fc + 3.2}]
 
-set x [lane 54.36 39.55 $lane_vb2]
+set x [lane 64.52 80.53 $lane_vb2]
 via4 $x $lane_vb2
 lassign [core 31.11 10.0] core_vb2_x core_vb2_y
 drop 2 $core_vb2_x $core_vb2_y
 path5 1.6 [list $x $lane_vb2 $gap_vb2 $lane_vb2 $gap_vb2 $core_vb2_y $core_vb2_x $core_vb2_y]
 
-foreach spine {60.36 52.36 50.36} top {99.5 81.5 64.3} y [list $lane_vlocm $lane_vb1 $lane_vbp] \
+# VLOCM's spine ends below the logic block, so its route steps west on metal4 above
+# the bias's SU spine and rises beside VB2. A metal5 step read 35.4 fF of route on
+# VLOCM, over its 35 fF load in moomix_routes.
+set jog_y [expr {$bias_y + 113.2}]
+set jog_x [expr {$bias_x + 66.0}]
+set x [lane 70.52 99.5 $jog_y]
+wire m4 0.6 $x $jog_y $jog_x $jog_y
+wire m4 0.6 $jog_x $jog_y $jog_x $lane_vlocm
+
+foreach x [list $jog_x [lane 62.52 81.5 $lane_vb1] [lane 60.52 64.3 $lane_vbp]] \
+        y [list $lane_vlocm $lane_vb1 $lane_vbp] \
         level {2 4 3} point {{0.0 102.1} {-14.2 33.2} {-19.88 47.0}} {
-    set x [lane $spine $top $y]
     via4 $x $y
     lassign [core {*}$point] core_point_x core_point_y
     drop $level $core_point_x $core_point_y
@@ -265,7 +274,7 @@ proc lane_tap {x track} {
     via via3 [expr {$x - 0.2}] [expr {$track - 0.2}] [expr {$x + 0.2}] [expr {$track + 0.2}]
 }
 
-set x [lane 45.36 49.15 [expr {$lane_fc + 0.8}]]
+set x [lane 55.52 49.15 [expr {$lane_fc + 0.8}]]
 lane_tap $x $track_fc
 via4 $x $lane_fc
 set logic_fc [logic_pin 9.89]
@@ -280,7 +289,7 @@ wire m2 0.52 $core_fc_x $core_fc_y [expr {$core_fc_x + 1.0}] $core_fc_y
 drop 2 $core_fc_x $core_fc_y
 path5 1.6 [list $x $lane_fc $gap_fc $lane_fc $gap_fc $core_fc_y $core_fc_x $core_fc_y]
 
-set x [lane 44.36 78.1 [expr {$track_en + 0.3}]]
+set x [lane 54.52 78.1 [expr {$track_en + 0.3}]]
 lane_tap $x $track_en
 pin_down [logic_pin 14.95] $track_en
 wire m3 0.4 $x $track_en $width $track_en

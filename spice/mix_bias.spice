@@ -1,5 +1,5 @@
 * moomix bias
-.subckt mix_bias EN FC VB1 VB2 VBP VLOCM VDDA VSS
+.subckt mix_bias EN FC VB1 VB2 VBP VLOCM IBL VDDA VSS
 
 * enable inverter, minimum size
 XIP ENB EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -40,6 +40,12 @@ XPV1 VB1R VGP VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=5 ad=6.96 as=6.96 
 XNV1 VB1R VB1R VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XPV2 VB2R VGP VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74
 XNV2 VB2R VB2R VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* LNA bias current
+* Three of PB's fingers, so IBL carries about three loop branches (34 uA at tt) into
+* the LNA's M1L. KGP turns PL off with the loop in power-down. Where IBL is left open,
+* PL's drain rises to VDDA and PL carries nothing.
+XPL IBL VGP VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=3 ad=4.64 as=4.64 pd=17.16 ps=17.16
 
 * Gm gate filters
 * 25 kohm into 0.5 pF here and 1.8 pF in the core gives about 60 ns. The fast-charge

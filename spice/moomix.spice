@@ -36,7 +36,8 @@ XLP VDDA TP moomix_coil inductance=10n
 XLN VDDA TN moomix_coil inductance=10n
 
 XCORE RFIN TP TN SP SN GP GN LOP LON IFP IFN VB1 VB2 VBP VLOCM FC VDDA VSS mix_core
-XBIAS EN FC VB1 VB2 VBP VLOCM VDDA VSS mix_bias
+* IBL, the LNA's bias current, is left open and carries nothing
+XBIAS EN FC VB1 VB2 VBP VLOCM IBL VDDA VSS mix_bias
 
 XROUTES RFIN TP TN LOP LON IFP IFN VB1 VB2 VBP VLOCM FC EN VSS moomix_routes
 .ends moomix

@@ -45,7 +45,7 @@ Neither the GDS nor the LEF is committed. `make all` runs the logic block throug
 
 ## The circuit
 
-The RF pin drives a merged phase-splitting transconductance stage. A common-gate nfet_01v8 (M1) matches the 50 ohm source, and a common-source nfet_01v8 (M2), whose gate is coupled to the same pin, delivers the opposite phase, so no balun is needed. Each drain sits on its own 2.44 GHz tank to VDDA, and MIM capacitors fold the two RF currents into the sources of a pfet_01v8 switching quad with its own PMOS tails. The quad commutates into res_high_po IF loads with a filter MIM, so the Gm stage and the quad never stack. A constant-gm beta-multiplier bias with power-down sets the Gm devices, a Vgs-over-R branch sets the tails, and a replica sets the quad common mode. A SystemVerilog sequencer wakes the macro from the 32 MHz clock.
+The RF pin drives a merged phase-splitting transconductance stage. A common-gate nfet_01v8 (M1) matches the 50 ohm source, and a common-source nfet_01v8 (M2), whose gate is coupled to the same pin, delivers the opposite phase, so no balun is needed. Each drain sits on its own 2.44 GHz tank to VDDA, and MIM capacitors fold the two RF currents into the sources of a pfet_01v8 switching quad with its own PMOS tails. The quad commutates into res_high_po IF loads with a filter MIM, so the Gm stage and the quad never stack. A constant-gm beta-multiplier bias with power-down sets the Gm devices, a Vgs-over-R branch sets the tails, and a replica sets the quad common mode. The bias also mirrors three times the loop's branch current (about 33 uA at tt) out on IBL, for the LNA of a receiver that puts one ahead of the mixer. The macro leaves IBL open, and PL, the mirror that drives it, then carries no current. A SystemVerilog sequencer wakes the macro from the 32 MHz clock.
 
 ```
             VDDA           VDDA                    VDDA       VDDA
@@ -110,6 +110,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, V
 | `make lo-drive` | sweeps the gain bench in LO amplitude at the three corners, outside CI (doc/runs/lo_drive.md) |
 | `make power-corners` | runs the power bench at the three corners, outside CI (doc/runs/power_corners.md) |
 | `make route-loads` | compares the analog top's route loads with the routes that the macro draws (doc/runs/route_loads.md) |
+| `make bias-ibl` | runs benches/bias_ibl.sp, the LNA bias current on IBL into a replica load, on the schematic at the three corners in plain ngspice, outside CI (doc/runs/bias_ibl.md) |
 | `make logic-lvs` | extracts the logic block's GDS in Magic and matches it against its netlist in netgen |
 | `make plots` | draws the datasheet's plots from a run's folders (`PLOTS_RUN`, default build/signoff/moomix/spec) |
 | `make layout-png` | renders doc/mix_core_layout.png from the built GDS |
@@ -143,9 +144,9 @@ Magic extracts one transistor per finger, which made every bench of the mixer ab
 
 ## The drawn bias
 
-mix_bias is drawn by layout/mix_bias.tcl with the same generators and paint helpers (layout/paint.tcl) as the core. The transistors stand in rows, NMOS in a VSS tap ring and PMOS in an n-well with a VDDA tap ring, with tap strips between the rows. Each row takes its sources and drains down to metal3 tracks and its gates up to metal2 tracks, and the tracks run out to one vertical metal4 spine a net. The resistors stand in a column right of the spines and the MIM capacitors in a column at the right edge, each joined to its spine by a metal3 stub. Every port and every net that a bench reads is labelled on its spine.
+mix_bias is drawn by layout/mix_bias.tcl with the same generators and paint helpers (layout/paint.tcl) as the core. The transistors stand in rows, NMOS in a VSS tap ring and PMOS in an n-well with a VDDA tap ring, with tap strips between the rows. Each row takes its sources and drains down to metal3 tracks and its gates up to metal2 tracks, and the tracks run out to one vertical metal4 spine a net. The resistors stand in three columns right of the spines, the short ones stacked above the long ones, and the MIM capacitors in a column at the right edge, each joined to its spine by a metal3 stub. Every port and every net that a bench reads is labelled on its spine.
 
-The VGP mirror row interleaves PV1, PV2, PA and PB about its centre with dummies at the ends, MA and MB stand in common centroid (B B A B B), and MC2 sits between mirrored halves of MC3 and MC4. PZ with PO and PBP with PTR are pairs on a shared source. Every finger keeps the schematic's finger width, because the kit's models are binned by finger width and a split into narrower fingers moves the mirror ratios. signoff/mix_bias.toml checks the bias for DRC and LVS and simulates its start-up bench on signoff's own extraction, one device a finger. `make layout` also writes build/layout/mix_bias.merged.spice with the fingers merged, which the mixer's benches simulate, because the per-finger form moved the bias's mirror ratios by up to 4.8% at slow_cold and fast_hot against the schematic. The 1 pF capacitor at the tail loop's dominant node sits behind RZ (about 2.5 kohm), whose zero keeps the loop stable with the wiring that the drawn X net carries.
+The VGP mirror row interleaves PV1, PV2, PA and PB about its centre with dummies at the ends. PL stands with one finger at the row's west end and two beside PI behind a dummy of their own, so its centroid falls on PB. MA and MB stand in common centroid (B B A B B), and MC2 sits between mirrored halves of MC3 and MC4. PZ with PO and PBP with PTR are pairs on a shared source. Every finger keeps the schematic's finger width, because the kit's models are binned by finger width and a split into narrower fingers moves the mirror ratios. signoff/mix_bias.toml checks the bias for DRC and LVS and simulates its start-up bench on signoff's own extraction, one device a finger. `make layout` also writes build/layout/mix_bias.merged.spice with the fingers merged, which the mixer's benches simulate, because the per-finger form moved the bias's mirror ratios by up to 4.8% at slow_cold and fast_hot against the schematic. The 1 pF capacitor at the tail loop's dominant node sits behind RZ (about 2.5 kohm), whose zero keeps the loop stable with the wiring that the drawn X net carries.
 
 ## The logic block
 

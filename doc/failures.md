@@ -118,3 +118,9 @@ The first LEF gave VDDA as the inner ring on metal5, which is the top metal. The
 
 ## Gates on long macro routes with no diode
 EN and CLK reach the logic block's input gates over metal3 tracks of the macro that tie to no diffusion while metal3 is etched. The side-wall antenna ratio came to about 773 for EN and 402 for CLK against the kit's 400, and Magic's antenna check flagged CLK. The logic block now carries a kit diode on each pin, and `make all` runs the check on the macro. The clock pin's diode is placed after the clock tree, because a second load on the clock root made the tree try to buffer the dont_touch clock AND, which the flow refused.
+
+## Bias across the macro's rings after the IBL mirror
+PL's three fingers and their dummy made the VGP row 10.16 um longer, and the IBL spine added 1 um, so the first redrawn bias was 11.16 um wider. Its capacitor column and VSS rail then reached x = 260.9 um in the macro, across the VDDA ring's metal4 side at 252 um and the VSS ring, and the westernmost VSS strap at x = 190 um fell short of the moved rail. The resistors now stand in three columns, with RH and RZ above R1, RF2 above R2 and RF1 above RF3, so the bias's metal4 ends at 251.3 um (bias area 12,280 um2). The VSS straps moved to x = 200, 220 and 240 um.
+
+## VLOCM's bias route under the logic block
+With the spines 10.16 um further east, VLOCM's spine (x = 215.5 um) sat under the logic block, which starts at 212 um, so it could no longer rise straight to its lane. A first step west on metal5 over the bias with two via4 stacks read 35.4 fF of route, over the 35 fF load of VLOCM in moomix_routes. The step is now drawn on metal4 above the bias's SU spine, to x = 211 um beside VB2's via, and the route reads 33.6 fF (doc/runs/route_loads.md).

@@ -2,7 +2,7 @@
 
 The analog top (spice/moomix.spice) that every mixer bench simulates holds the routes between the blocks and to the pins as capacitors to VSS in moomix_routes. The macro (layout/moomix_macro.tcl) now draws those routes, so each load was compared with the parasitic capacitance of the same net in the macro's C-only extraction.
 
-The figures come from the extracted layout of commit e82a9d9, whose layout and route loads commit d646f59 holds unchanged. `make all` built and extracted the macro (build/layout/moomix_macro.spice, C only, as signoff extracts it), and `make route-loads` took the core's and the bias's own wiring (their merged extractions) off each net and read each estimate from moomix_routes. Every capacitor of a net counts, the couplings to other nets included, so the drawn route reads as a load to ground. The estimate column shows the loads as they now stand.
+The figures come from the extracted layout of the commit on branch bias-ibl that adds the LNA bias port IBL to mix_bias. `make layout` built and extracted the macro (build/layout/moomix_macro.spice, C only, as signoff extracts it), and `make route-loads` took the core's and the bias's own wiring (their merged extractions) off each net and read each estimate from moomix_routes. Every capacitor of a net counts, the couplings to other nets included, so the drawn route reads as a load to ground. The estimate column shows the loads as they now stand.
 
 | Net | Estimate (fF) | Macro (fF) | Blocks (fF) | Drawn route (fF) | Estimate holds |
 |---|---|---|---|---|---|
@@ -13,16 +13,18 @@ The figures come from the extracted layout of commit e82a9d9, whose layout and r
 | LON | 20.0 | 69.0 | 55.1 | 13.9 | yes |
 | IFP | 15.0 | 229.4 | 217.8 | 11.5 | yes |
 | IFN | 30.0 | 247.3 | 217.9 | 29.4 | yes |
-| VB1 | 60.0 | 212.8 | 159.4 | 53.4 | yes |
-| VB2 | 40.0 | 118.5 | 80.5 | 38.0 | yes |
-| VBP | 55.0 | 220.4 | 171.0 | 49.3 | yes |
-| VLOCM | 35.0 | 116.0 | 84.4 | 31.7 | yes |
-| FC | 55.0 | 71.9 | 22.0 | 49.9 | yes |
-| EN | 25.0 | 49.8 | 28.6 | 21.1 | yes |
+| VB1 | 60.0 | 210.3 | 154.4 | 55.8 | yes |
+| VB2 | 40.0 | 115.7 | 83.2 | 32.5 | yes |
+| VBP | 55.0 | 221.9 | 171.3 | 50.6 | yes |
+| VLOCM | 35.0 | 125.2 | 91.6 | 33.6 | yes |
+| FC | 55.0 | 73.2 | 23.3 | 49.9 | yes |
+| EN | 25.0 | 51.3 | 31.6 | 19.7 | yes |
 
 The estimates for the RF, LO and IF nets were written before the macro was drawn. All but IFN hold the drawn route. IFN read 29.4 fF against 15 fF, because the VB1, VBP and VLOCM routes from the bias cross the top plate of its filter capacitor on metal5, about 7.6 fF each. The IFN load is now 30 fF. IFP keeps 15 fF, so the benches carry the same 18 fF imbalance as the layout, about 0.5% of the capacitance on each IF output with its filter capacitors and 0.4 pF of next stage.
 
 moomix_routes had no load on the bias and logic nets. It now holds VB1, VB2, VBP, VLOCM, FC and EN with the loads in the table, each at or above the drawn route. VB1, VBP and FC were raised to 60, 55 and 55 fF once the RF routes grew to 6 um, because VB1 then read 53.4 fF. FC and EN include the logic block's own wiring of those nets, because the logic block has no extraction of its own here. Every bench of signoff/moomix.toml simulates the raised loads.
+
+The IBL port made the bias's VGP row 10.16 um longer, so every bias spine moved 10.16 um east and the metal5 runs from the bias to the core grew by as much. VB1 now reads 55.8 fF (53.4 fF before) and VBP 50.6 fF. VB2 reads 5.5 fF less, because its spine now rises to 80.5 um inside the bias (RF2 stands above R2) and the macro's part of the route starts there. VLOCM's spine now ends under the logic block, and its route steps 4.5 um west before it rises. Drawn as a metal5 step with two via4 stacks, it read 35.4 fF against its 35 fF load, so the step is drawn on metal4 above the bias's SU spine and VLOCM reads 33.6 fF. IBL has no route in the macro and no load in moomix_routes.
 
 ## Route resistance
 
