@@ -17,9 +17,9 @@ set sqrnoise
 * The summary point makes ngspice keep each device's contribution.
 noise v(tp,tn) vrf1 lin 2 2.43e9 2.45e9 1
 setplot noise1
+wrdata rx_noise_parts.dat all
 let rf_factor = inoise_spectrum[0]/(4*1.380649e-23*(273.15 + $temp)*50)
 echo "rf_noise_factor = $&rf_factor"
-wrdata rx_noise_parts.dat all
 
 * IF side at 2 MHz, where no source noise reaches the output
 noise v(ifp,ifn) vrf1 lin 2 1.9e6 2.1e6

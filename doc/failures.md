@@ -124,3 +124,12 @@ PL's three fingers and their dummy made the VGP row 10.16 um longer, and the IBL
 
 ## VLOCM's bias route under the logic block
 With the spines 10.16 um further east, VLOCM's spine (x = 215.5 um) sat under the logic block, which starts at 212 um, so it could no longer rise straight to its lane. A first step west on metal5 over the bias with two via4 stacks read 35.4 fF of route, over the 35 fF load of VLOCM in moomix_routes. The step is now drawn on metal4 above the bias's SU spine, to x = 211 um beside VB2's via, and the route reads 33.6 fF (doc/runs/route_loads.md).
+
+## Receiver gain 7 dB short with a small primary
+The first receiver used a 5 nH primary, as a tank tuned by a MIM of a few hundred femtofarads, and gave 3 to 7 dB from LNAIN to RFIN against about 14.5 dB. With Q of 10 coils the resonant transformer's transimpedance from the LNA's drain current to the mixer's 44 ohm input is about 50 ohm at a 5 nH primary and grows only with the square root of the primary. The primary is now 25 nH, tuned mostly by the cascode's own drain, with a cascode of half M1L's width.
+
+## Linear LNA device gave the worst receiver IIP3
+An M1L of 144 um biased near the kit model's zero of gm3, with a gate-to-source MIM to keep the input step-up, was the most linear LNA tried, but the receiver's IIP3 was worse than with a wide device in moderate inversion. The receiver's IM3 arises in the mixer's input, not in the LNA, so the device's own sweet spot bought nothing. M1L is 432 um at about 4 uA/um, and its own IIP3 of about +1.6 dBm lies far from the receiver's.
+
+## Noise contributors read the deck's own vector
+The first rx_noise run failed in tools/noise_parts.py, because the deck computed the RF noise factor with `let` in the noise plot before `wrdata all`, and the script refused the extra column. The deck now writes the plot before it adds to it, and the script still refuses any column it can't place.
