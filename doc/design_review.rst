@@ -607,3 +607,129 @@ are its cases.
      - The fault stays a dropped route, a slip that LVS must catch. M1 and M3 have
        no automatic check of their own, and M4 has the antenna check.
      - signoff/moomix_macro.toml's faults check.
+
+The receiver's first cut
+------------------------
+
+Z1 to Z3 came from a reading of the plan for the LNA ahead of the Gm stage, and Q1,
+Q2, Q3 and Q5 from the reading of the plan for the receiver over corners. The first
+cut takes each of them up at tt, as far as a schematic LNA on the drawn core and
+bias reaches. The figures are from ``signoff sim signoff/moorx.toml`` at tt on commit
+2d267b6, with the core and the bias as their merged extractions and the LNA as its
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - LNAIN reaches M1L's gate through Lg alone, and the bench source is 0 V DC
+       behind 50 ohm, so a gate biased through tens of kohm sits at a few mV and the
+       LNA is off.
+     - high
+     - A 1.6 pF MIM in series at LNAIN, part of the series resonance, and the gate
+       fed from the replica through 21 kohm with the fast-charge switch across it.
+     - rx_gain prints M1L's drain current (1.680 mA) and rx_s11 the match (-22.5 dB).
+   * - Z2
+     - The IIP3 budget left out the LNA's own third-order term and put no ceiling on
+       the gain into RFIN.
+     - high
+     - Gain into RFIN of 14.62 dB, printed by rx_gain. M1L of 432 um at about
+       4 uA/um, whose own IIP3 read about +1.6 dBm into a linear load.
+     - rx_gain and rx_iip3 (-13.44 dBm). The LNA's own IIP3 is a scratch run in the
+       LNA sizing record.
+   * - Z3
+     - moorx has no sequencer, clock or READY, and no bench reads the receiver's
+       power-down.
+     - medium
+     - spice/moorx_system.spice, built as moomix_system is.
+     - rx_startup and rx_pdown at tt.
+   * - Q1
+     - The blocking MIM hangs on the gate node through Lg, so the gate filter is
+       R (Cblock + Cgs). A large MIM and a one-finger replica leave the gate short at
+       READY.
+     - high
+     - The MIM is 2.4 times the gate capacitance that the input sees at 2.44 GHz
+       (0.66 pF), the filter about 45 ns at tt, and IBL (34 uA at tt, 24 uA at
+       slow_cold) about four times C V / 250 ns. See L4 for the switch.
+     - rx_startup prints the gate error at the fast-charge release and at READY.
+   * - Q2
+     - With the LNA's own IIP3 at -10 dBm the window for the gain into RFIN is 1.1 dB
+       wide, and no gain meets both rows at the crossings.
+     - medium
+     - The LNA's own IIP3 lies near +1.6 dBm at tt and the gain into RFIN at
+       14.62 dB. L2 shows that the window rests on the mixer's IIP3 from a 50 ohm
+       source, which the receiver does not give it.
+     - rx_gain and rx_iip3 at tt. The corners and crossings follow on the drawn LNA.
+   * - Q3
+     - A one-finger replica beside M1L has a 10 to 18% sigma in M1L's current.
+     - medium
+     - The replica is four of M1L's 2 um fingers at its L. Their interleaving in
+       M1L's array comes with the drawn LNA.
+     - spice/lna.spice. LVS of the drawn LNA and the 10-sample spread follow.
+   * - Q5
+     - A secondary under 10 nH needs a capacitor at RFIN that no block holds.
+     - medium
+     - The secondary is 10 nH and RFIN's own capacitance tunes it. Every capacitor of
+       the receiver is a kit MIM inside a block, and moorx holds only coils and route
+       loads.
+     - A reading of spice/moorx.spice, and rx_gain.
+
+After the first cut was built, one reviewer who had no part in it worked through the
+plan, the netlists and the benches, with runs of its own at the three corners on the
+extracted core and bias and the schematic LNA. L1 to L4 are its cases. The first cut
+is judged at tt, where each of them holds its row, so L1 to L3 stand open for the
+receiver at the corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The gain into RFIN peaks near 2.34 GHz at every corner and falls 0.45 dB
+       across the band at tt. rx_gain read 25.07 dB at slow_cold at 2.44 GHz, and
+       24.65 dB at 2.48 GHz (25.66 dB at tt), against 25 dB.
+     - high
+     - Open. Moving the peak into the band with less tuning capacitance or a smaller
+       primary cost gain at 2.44 GHz in scratch runs (LNA sizing record). The receiver
+       at the corners must regain the margin, and M1L's current at cold (L3) is most
+       of it.
+     - rx_gain at tt, 26.04 dB. The corners follow.
+   * - L2
+     - The mixer's IIP3 inside the receiver is worse than from a 50 ohm source,
+       because the secondary presents about 155 ohm at -23 degrees at RFIN (139 to
+       166 ohm over the corners). rx_iip3 read -14.46 dBm at slow_cold and -13.67 dBm
+       at fast_hot, so gain and IIP3 bind at the same corner.
+     - high
+     - Open. Scratch runs with k of 0.8 or a smaller primary traded gain and IIP3
+       one for one, their sum staying near 12.6 dB at tt. Q2's window must be rebuilt
+       from the mixer's IIP3 behind the secondary.
+     - rx_iip3 at tt, -13.44 dBm. The corners follow.
+   * - L3
+     - M1L's current follows IBL and the mirror ratio, not a constant gm: 1.02, 1.68
+       and 2.59 mA (gm 20.6, 28.2 and 35.9 mS) at slow_cold, tt and fast_hot. M2L's
+       gate on VDDA leaves M1L 0.55 V of drain at slow_cold against the replica's
+       0.77 V, and the LNA draws 4.2 mW at fast_hot.
+     - medium
+     - Open, for the receiver at the corners. The power row is bounded at tt.
+     - rx_power at tt, 2.57 mW.
+   * - L4
+     - The fast-charge switch sees 0.78 V of gate drive at tt and 0.65 V at
+       slow_cold at the gate's final voltage, under its threshold, so the last part
+       of the gate's settling runs through the filter, with about 58 to 67 ns at
+       slow_cold.
+     - low
+     - The filter is kept short enough to settle without the switch, as the mixer's
+       bias filters are, and the netlist says so. The switch still charges the gate
+       from zero.
+     - rx_startup's gate error at the fast-charge release and at READY.

@@ -4,7 +4,8 @@
 * input DC block
 * It sits in series with Lg and the gate, so it is part of the series resonance,
 * and it hangs on the gate node, so it sets the gate filter's time constant too.
-* 1.6 pF is about three times M1L's gate capacitance at 2.44 GHz.
+* 1.6 pF is 2.4 times M1L's gate capacitance as the input sees it at 2.44 GHz
+* (0.66 pF from an .ac run), though the model's own cgg reads only 0.29 pF.
 XCB LNAIN LG sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * input device, 2 um fingers at about 4 uA/um
@@ -22,7 +23,9 @@ XCP LOUT VDDA sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * gate bias
 * The replica is four of M1L's fingers, so IBL of about 34 uA sets 1.7 mA in M1L.
 XMR IBL IBL VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74
-* 21 kohm into the blocking capacitor and the gate, about 45 ns
+* 21 kohm into the blocking capacitor and the gate, about 45 ns at tt
+* The fast-charge switch conducts while the gate is low but is almost off at the
+* gate's final 0.7 V, so the filter is kept short enough to settle without it.
 XRG IBL GL VSS sky130_fd_pr__res_high_po w=0.35 l=20
 XSG IBL FC GL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
