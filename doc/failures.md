@@ -124,3 +124,6 @@ PL's three fingers and their dummy made the VGP row 10.16 um longer, and the IBL
 
 ## VLOCM's bias route under the logic block
 With the spines 10.16 um further east, VLOCM's spine (x = 215.5 um) sat under the logic block, which starts at 212 um, so it could no longer rise straight to its lane. A first step west on metal5 over the bias with two via4 stacks read 35.4 fF of route, over the 35 fF load of VLOCM in moomix_routes. The step is now drawn on metal4 above the bias's SU spine, to x = 211 um beside VB2's via, and the route reads 33.6 fF (doc/runs/route_loads.md).
+
+## Time step collapse at the LNA's ground meter
+The first run of the receiver's start-up bench stopped at 46.9 ns, on a clock edge with EN still low, with "Timestep too small" on the branch of VSSL's 0 V meter. In power-down the LNA draws no DC current, so the meter's branch current is all capacitor current, which does not converge over the tiny steps that ngspice takes at an edge. This is the case that the supply's 10 mOhm source resistance already avoids. The meter in benches/rx_system_rig.spice now joins VSSL to ground through 10 mOhm, and both receiver benches run through.

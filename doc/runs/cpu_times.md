@@ -279,3 +279,32 @@ These times come from the CI script (`CI=true /usr/bin/time -v bash .ci/run`) on
 
 A second run of the CI script on a clean clone of commit d646f59, which changed only documents, took 12 min 20 s wall, 3,116 s user and 71 s system (53.1 CPU minutes), with the spec check of signoff/moomix.toml at 318 s and its faults at 192 s. The macro's own row (macro_leakage at three corners) took 38 s of wall time in all, and its run folders were not kept, so it has no row in the table. The whole CI took under half of its 30-minute aim on 8 cores. Each run took less time than the same run in the earlier CI runs above, by more than the fractions of the section above predict. The cause was not measured. The runs of that section, with at most three sharing the machine, also took about half the time that CI had recorded. pdown is the longest run, and it sets the spec check's wall time.
 
+
+## Receiver benches
+
+The receiver's wake-up and power-down benches simulate moorx_system, which is moorx with the mixer's sequencer, clock gate and buffers. Each run below is one bench at tt, `signoff sim signoff/moorx.toml BENCH --corner tt --out build/time/BENCH_tt -j 1` under `/usr/bin/time`, from the worktree of branch rx-system with the decks of the commit that adds this section. The core and the bias were simulated as their merged extractions from `make all`, and the LNA, the coils and the sequencer's cells as schematics. CPU time is user plus system time. The rx_pdown run shared the 8-core development machine with one other simulation.
+
+| Bench | CPU (s) | Figure | Value |
+|---|---|---|---|
+| rx_startup | 55 | gain_error_db | 0.0027 dB |
+| rx_pdown | 379 | i_pd_ua | 0.474 uA |
+
+In rx_startup, FC fell 338.4 ns and READY rose 1088.2 ns after EN. M1L's gate was 0.31 mV below its settled 0.71844 V at the FC release and 0.005 mV above it at READY, and M1L settled at 1.683 mA. The gain read 26.050 dB from 1.2 to 1.3 us and 26.048 dB from 1.3 to 1.4 us. In rx_pdown the worst supply current was 0.4737 uA, of which the LNA returned 0.014 uA through VSSL and the sequencer's gate netlist 0.28 nA, and the static leakage was 0.64 nA, of which the LNA drew 0.12 nA.
+
+### Settled window of rx_startup
+
+The settled window of rx_startup (1.3 to 1.4 us) was checked once, outside CI, with a copy of the deck that runs to 2.1 us (`build/time/rx_startup_long.sp` through a scratch copy of signoff/moorx.toml, 147 CPU-s). The gain of every 100 ns window was read from that run with tools/gain.py.
+
+| Window (us) | Gain (dB) |
+|---|---|
+| 1.2 to 1.3 | 26.0505 |
+| 1.3 to 1.4 | 26.0478 |
+| 1.4 to 1.5 | 26.0446 |
+| 1.5 to 1.6 | 26.0436 |
+| 1.6 to 1.7 | 26.0388 |
+| 1.7 to 1.8 | 26.0387 |
+| 1.8 to 1.9 | 26.0428 |
+| 1.9 to 2.0 | 26.0429 |
+| 2.0 to 2.1 | 26.0429 |
+
+The settled window and the last one differ by 0.005 dB, and the gain wanders by 0.012 dB at most after READY, so gain_error_db is known to about 0.01 dB, 2% of its limit. M1L's mean gate voltage moved by 0.0009 mV and its drain current by 0.1 uA between the two windows. A longer run is therefore not needed.
