@@ -133,3 +133,6 @@ An M1L of 144 um biased near the kit model's zero of gm3, with a gate-to-source 
 
 ## Noise contributors read the deck's own vector
 The first rx_noise run failed in tools/noise_parts.py, because the deck computed the RF noise factor with `let` in the noise plot before `wrdata all`, and the script refused the extra column. The deck now writes the plot before it adds to it, and the script still refuses any column it can't place.
+
+## Time step collapse at the LNA's ground meter
+The first run of the receiver's start-up bench stopped at 46.9 ns, on a clock edge with EN still low, with "Timestep too small" on the branch of VSSL's 0 V meter. In power-down the LNA draws no DC current, so the meter's branch current is all capacitor current, which does not converge over the tiny steps that ngspice takes at an edge. This is the case that the supply's 10 mOhm source resistance already avoids. The meter in benches/rx_system_rig.spice now joins VSSL to ground through 10 mOhm, and both receiver benches run through.
