@@ -7,9 +7,9 @@ moorx two-tone IIP3
 
 .control
 save v(lnain) v(rfin) v(ifp) v(ifn)
-tran 5p 500n 0 5p
+tran 10p 500n 0 10p
 
-* resample onto the 5 ps grid, because ngspice can save two points at one breakpoint
+* resample onto the 10 ps grid, because ngspice can save two points at one breakpoint
 linearize v(lnain) v(rfin) v(ifp) v(ifn)
 set wr_singlescale
 set wr_vecnames

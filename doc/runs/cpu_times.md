@@ -291,6 +291,27 @@ The receiver's wake-up and power-down benches simulate moorx_system, which is mo
 
 In rx_startup, FC fell 338.4 ns and READY rose 1088.2 ns after EN. M1L's gate was 0.31 mV below its settled 0.71844 V at the FC release and 0.005 mV above it at READY, and M1L settled at 1.683 mA. The gain read 26.050 dB from 1.2 to 1.3 us and 26.048 dB from 1.3 to 1.4 us. In rx_pdown the worst supply current was 0.4737 uA, of which the LNA returned 0.014 uA through VSSL and the sequencer's gate netlist 0.28 nA, and the static leakage was 0.64 nA, of which the LNA drew 0.12 nA.
 
+### The receiver's transistor benches
+
+The other five receiver benches were timed the same way, one at a time at tt with `signoff sim signoff/moorx.toml BENCH --corner tt` under `/usr/bin/time` on commit 2d267b6 and its successors, while helpers' runs shared the machine. The step and window comparisons ran as plain ngspice on copies of the decks with the same netlists, the core and the bias as their merged extractions and the LNA as its schematic.
+
+| Bench | CPU (s) | Figure | Value |
+|---|---|---|---|
+| rx_s11 | 5 | s11_db | -22.47 dB |
+| rx_gain | 42 | conv_gain_db | 26.044 dB |
+| rx_iip3, 10 ps step | 50 | iip3_dbm | -13.48 dBm |
+| rx_noise | 15 | nf_dsb_db | 3.07 dB |
+| rx_power | 19 | lna_power_mw | 2.572 mW |
+
+| Bench | Run | Figure before | Figure after | Kept |
+|---|---|---|---|---|
+| rx_gain | 10 ps step against 5 ps | 26.044 dB | 26.072 dB | 10 ps, 0.03 dB apart |
+| rx_gain | 10 ps step against 20 ps | 26.044 dB | 25.942 dB | 10 ps, because 20 ps moves the gain by 0.10 dB |
+| rx_gain | window 100 to 600 ns against 20 to 520 ns | 26.044 dB | 26.122 dB | 100 to 600 ns, because the earlier window is not yet settled |
+| rx_iip3 | 5 ps step against 2.5 ps | -13.441 dBm | -13.443 dBm | |
+| rx_iip3 | 10 ps step against 2.5 ps | -13.480 dBm | -13.443 dBm | 10 ps, 0.04 dB apart, 43 s of CPU against 60 s |
+| rx_iip3 | window 300 to 500 ns against 100 to 300 ns | -13.441 dBm | -13.756 dBm | 300 to 500 ns, as the mixer's, because the earlier window is 0.3 dB off |
+
 ### Settled window of rx_startup
 
 The settled window of rx_startup (1.3 to 1.4 us) was checked once, outside CI, with a copy of the deck that runs to 2.1 us (`build/time/rx_startup_long.sp` through a scratch copy of signoff/moorx.toml, 147 CPU-s). The gain of every 100 ns window was read from that run with tools/gain.py.
