@@ -614,9 +614,9 @@ The receiver's first cut
 Z1 to Z3 came from a reading of the plan for the LNA ahead of the Gm stage, and Q1,
 Q2, Q3 and Q5 from the reading of the plan for the receiver over corners. The first
 cut takes each of them up at tt, as far as a schematic LNA on the drawn core and
-bias reaches. The figures are from ``signoff sim signoff/moorx.toml`` at tt on commit
-2d267b6, with the core and the bias as their merged extractions and the LNA as its
-schematic.
+bias reaches. The figures are from ``signoff run signoff/moorx.toml`` in the CI run
+of commit b7631d2, with the core and the bias as their merged extractions and the LNA
+as its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -641,14 +641,14 @@ schematic.
      - high
      - Gain into RFIN of 14.62 dB, printed by rx_gain. M1L of 432 um at about
        4 uA/um, whose own IIP3 read about +1.6 dBm into a linear load.
-     - rx_gain and rx_iip3 (-13.44 dBm). The LNA's own IIP3 is a scratch run in the
-       LNA sizing record.
+     - rx_gain and rx_iip3 (-13.48 dBm). The LNA's own IIP3 is a scratch run in LNA
+       sizing at tt, among the recorded runs.
    * - Z3
      - moorx has no sequencer, clock or READY, and no bench reads the receiver's
        power-down.
      - medium
      - spice/moorx_system.spice, built as moomix_system is.
-     - rx_startup and rx_pdown at tt.
+     - rx_startup (gain 0.003 dB from settled) and rx_pdown (0.474 uA) at tt.
    * - Q1
      - The blocking MIM hangs on the gate node through Lg, so the gate filter is
        R (Cblock + Cgs). A large MIM and a one-finger replica leave the gate short at
@@ -657,7 +657,8 @@ schematic.
      - The MIM is 2.4 times the gate capacitance that the input sees at 2.44 GHz
        (0.66 pF), the filter about 45 ns at tt, and IBL (34 uA at tt, 24 uA at
        slow_cold) about four times C V / 250 ns. See L4 for the switch.
-     - rx_startup prints the gate error at the fast-charge release and at READY.
+     - rx_startup prints the gate error at the fast-charge release (-0.31 mV) and at
+       READY (0.005 mV).
    * - Q2
      - With the LNA's own IIP3 at -10 dBm the window for the gain into RFIN is 1.1 dB
        wide, and no gain meets both rows at the crossings.
@@ -701,7 +702,7 @@ receiver at the corners.
        24.65 dB at 2.48 GHz (25.66 dB at tt), against 25 dB.
      - high
      - Open. Moving the peak into the band with less tuning capacitance or a smaller
-       primary cost gain at 2.44 GHz in scratch runs (LNA sizing record). The receiver
+       primary cost gain at 2.44 GHz in scratch runs (LNA sizing at tt). The receiver
        at the corners must regain the margin, and M1L's current at cold (L3) is most
        of it.
      - rx_gain at tt, 26.04 dB. The corners follow.
@@ -714,7 +715,7 @@ receiver at the corners.
      - Open. Scratch runs with k of 0.8 or a smaller primary traded gain and IIP3
        one for one, their sum staying near 12.6 dB at tt. Q2's window must be rebuilt
        from the mixer's IIP3 behind the secondary.
-     - rx_iip3 at tt, -13.44 dBm. The corners follow.
+     - rx_iip3 at tt, -13.48 dBm. The corners follow.
    * - L3
      - M1L's current follows IBL and the mirror ratio, not a constant gm: 1.02, 1.68
        and 2.59 mA (gm 20.6, 28.2 and 35.9 mS) at slow_cold, tt and fast_hot. M2L's

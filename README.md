@@ -69,7 +69,7 @@ The benches also probe the core nets TP, TN, SP, SN, GP, GN, VB1, VB2, VBP, VLOC
 
 ## Results
 
-The datasheet, doc/datasheet.md, gives every figure with its conditions, the wake-up, the power-down figures, the compression point, the gain against LO drive, the model and the layout. The figures below come from `signoff run` in the CI script (`bash .ci/run`) on a clean clone of commit d646f59. The mixer's rows come from signoff/moomix.toml, with the core and the bias both simulated as their drawn layouts' extractions (fingers merged, every parasitic capacitor kept) and the top, the coils, the route loads and the sequencer's cells as schematics. The macro's rows come from signoff/moomix_macro.toml on the assembled macro's extraction. The corners are tt (1.5 V, 25 C), slow_cold (ss, 1.42 V, -40 C, high R and C) and fast_hot (ff, 1.58 V, 85 C, low R and C).
+The datasheet, doc/datasheet.md, gives every figure with its conditions, the wake-up, the power-down figures, the compression point, the gain against LO drive, the model and the layout. The figures below come from `signoff run` in the CI script (`bash .ci/run`) on a clean clone of commit b7631d2. The mixer's rows come from signoff/moomix.toml, with the core and the bias both simulated as their drawn layouts' extractions (fingers merged, every parasitic capacitor kept) and the top, the coils, the route loads and the sequencer's cells as schematics. The macro's rows come from signoff/moomix_macro.toml on the assembled macro's extraction. The corners are tt (1.5 V, 25 C), slow_cold (ss, 1.42 V, -40 C, high R and C) and fast_hot (ff, 1.58 V, 85 C, low R and C).
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -79,19 +79,19 @@ The datasheet, doc/datasheet.md, gives every figure with its conditions, the wak
 | IF -3 dB bandwidth (MHz) | at least 60 | 211 | 176 | 274 |
 | Active power (mW) | at most 10 at tt | 8.23 | | |
 | Power-down current 0.5 us after EN falls, sequencer included (uA) | at most 5 | 0.465 | 0.436 | 0.431 |
-| Gm bias error 1 us after EN (%) | at most 2 | 0.0002 | 0.010 | 0.0001 |
-| Quad bias error 1 us after EN (%) | at most 2 | 0.032 | 0.59 | 0.016 |
+| Gm bias error 1 us after EN (%) | at most 2 | 0.0003 | 0.010 | 0.0001 |
+| Quad bias error 1 us after EN (%) | at most 2 | 0.030 | 0.51 | 0.016 |
 | Quad common-mode error 1 us after EN (%) | at most 2 | 0.006 | 0.026 | 0.003 |
 | Gain after wake-up, whole circuit with sequencer (dB) | at least 6 | 11.65 | 11.51 | 12.17 |
 | Model gain less transistor gain (dB) | -1 to 1 | 0.02 | 0.00 | 0.04 |
 | Model conversion gain (dB) | at least 6 | 11.66 | 11.52 | 12.20 |
 | Bias block alone in power-down (uA) | at most 5 | 0.37 | 0.35 | 0.37 |
-| Tail-current loop peaking (dB) | at most 1 | 0.0 | 0.0 | 0.24 |
+| Tail-current loop peaking (dB) | at most 1 | 0.10 | 0.0 | 0.49 |
 | DSB noise figure, estimate (dB) | stretch, at most 12 | 9.5 | 10.9 | 8.2 |
-| Macro static current, EN low, clock and LO stopped (nA) | at most 5000 | 1.05 | 2.12 | 17.8 |
+| Macro static current, EN low, clock and LO stopped (nA) | at most 5000 | 1.06 | 2.12 | 17.8 |
 | Macro area (um2) | at most 60000 | 49178 | | |
 
-Every other row of signoff/moomix.toml is met too, and the datasheet lists them. The sequencer's benches report no failure and no unknown output, and the stock OpenROAD flow routes the logic block with no violation and no negative slack (setup 17.27 ns, hold 0.188 ns). signoff/mix_core.toml passes DRC and LVS on the drawn core (18,598 um2), signoff/mix_bias.toml on the drawn bias (12,094 um2) and signoff/moomix_macro.toml on the assembled macro, with its LEF, and all four configurations ended in SIGNOFF PASS in that run. Five planted faults are caught by signoff's faults check: a multiplier with unclamped gates, a multiplier resistor 2.5 times too long (two entries, on the start-up row and on the model's gain), a dropped quad gate strap, READY raised at the fast-charge release, and a dropped VB2 route in the macro. Each bias fault edits the schematic and layout/mix_bias.tcl together and redraws the bias in signoff's copy. The whole CI script took 12 min 20 s on the 8-core development machine, 53 CPU minutes.
+Every other row of signoff/moomix.toml is met too, and the datasheet lists them. The sequencer's benches report no failure and no unknown output, and the stock OpenROAD flow routes the logic block with no violation and no negative slack (setup 17.27 ns, hold 0.188 ns). signoff/mix_core.toml passes DRC and LVS on the drawn core (18,598 um2), signoff/mix_bias.toml on the drawn bias (12,280 um2) and signoff/moomix_macro.toml on the assembled macro, with its LEF, and signoff/moorx.toml holds the receiver's rows (The receiver, below). All five configurations ended in SIGNOFF PASS in that run. Five planted faults are caught by signoff's faults check: a multiplier with unclamped gates, a multiplier resistor 2.5 times too long (two entries, on the start-up row and on the model's gain), a dropped quad gate strap, READY raised at the fast-charge release, and a dropped VB2 route in the macro. Each bias fault edits the schematic and layout/mix_bias.tcl together and redraws the bias in signoff's copy. The whole CI script took 16 min 24 s on the 8-core development machine, 57 CPU minutes, and pytest passed 309 tests.
 
 Nothing of the specification is pending. signoff/pending is empty, and CI prints it.
 
@@ -196,14 +196,61 @@ signoff/moomix_macro.toml checks the macro for DRC in KLayout and Magic, matches
 
 The mixer's benches still simulate the analog top (spice/moomix.spice) with its test ports, in which the routes between the blocks are capacitors to VSS. Each of those loads holds at least the route that the macro draws (doc/runs/route_loads.md). IFN carries 30 fF against 15 fF on IFP, because the bias routes cross IFN's filter capacitor.
 
+## The receiver
+
+moorx puts a resonant transformer-coupled LNA ahead of the mixer, for a sensor node whose sensitivity is set by the noise figure at its antenna pin. spice/moorx.spice holds the LNA block (spice/lna.spice), the mixer's core and bias, the LNA's input coils, the transformer and the drain tanks, with the route loads of both parts. The transformer's secondary takes the place of the mixer's input coil: RFIN's own capacitance tunes it, and it returns M1's current to VSS, so the LNA and the Gm stage never stack. Its figures come from this top at tt. The LNA is still a schematic, and the routes between the LNA and the mixer are estimates.
+
+```
+            Cb 1.6 pF        GL                      VDDA                 VDDA
+ LNAIN --+--||----Lg 9.4n----+                         |                   |
+         |                   |                   Lp 25n (Q 10) ==k 0.7== Ls 10n -- RFIN of mix_core
+ (50 ohm)|        M2L (cascode, gate VDDA) --LOUT--+   |                   |
+         |             |                        Cp ----+                  VSS
+         |        M1L (432 um) gate GL
+         |             |SL
+         |        Ls 0.98n to VSSL
+   mix_bias: PL mirrors 3 loop branches out on IBL -> replica diode (4 fingers of M1L)
+             -> 21 kohm to GL, fast-charge switch on FC across it, clamps on EN
+```
+
+M1L is an inductively degenerated common-source nfet_01v8 of 432 um in 2 um fingers with a cascode of half its width. Its gate bias is a current: PL, one more PMOS in the VGP row of mix_bias, mirrors three of the constant-gm loop's branch currents out on IBL, and a diode-connected replica of four of M1L's fingers in the LNA turns it into M1L's gate voltage, so M1L runs at about 49 times IBL. A 21 kohm res_high_po filters the gate, and the sequencer's FC switch bypasses it during the fast-charge window. The input MIM Cb blocks the source's DC and is part of the series resonance with Lg, Ls and M1L's gate. The LNA's ground, VSSL, is a pin of its own, which the chip joins to VSS off the die and the benches join through a meter, so the LNA's share of the power is read there.
+
+| Pin | Function |
+|---|---|
+| LNAIN | RF input, matched to 50 ohm, DC-blocked |
+| VSSL | the LNA's ground, joined to VSS off the die |
+| LOP, LON, IFP, IFN, EN, FC, VDDA, VSS | as the mixer's |
+| RFIN, LOUT, GL, SL, IBL | test ports: the mixer's input, the primary, M1L's gate and source, the LNA's bias current |
+
+signoff/moorx.toml simulates the core and the bias as their drawn layouts' merged extractions and the LNA as its schematic, and holds each receiver row at tt, because the corners follow on the drawn LNA.
+
+| Figure | Limit | tt | Bench |
+|---|---|---|---|
+| S11 at LNAIN, 2.400 to 2.4835 GHz, quad frozen (dB) | at most -10 | -22.5 | rx_s11 |
+| Conversion gain, LNAIN to differential IF, 2 MHz IF (dB) | at least 25 | 26.04 | rx_gain |
+| Gain from LNAIN into RFIN (dB) | | 14.62 | rx_gain |
+| M1L drain current (mA) | | 1.680 | rx_gain |
+| IIP3, -40 dBm tones at 2.450 and 2.460 GHz (dBm) | at least -15 | -13.48 | rx_iip3 |
+| DSB noise figure, estimate with the quad frozen (dB) | at most 5 | 3.07 | rx_noise |
+| LNA's share of the active power (mW) | at most 3 | 2.57 | rx_power |
+| Whole active power (mW) | | 10.69 | rx_power |
+| Gain over the 100 ns after READY less the settled gain (dB) | at most 0.5 | 0.003 | rx_startup |
+| M1L's gate error at the fast-charge release and at READY (mV) | | -0.31, 0.005 | rx_startup |
+| Supply current 0.5 us after EN falls, worst of three sequences, sequencer included (uA) | at most 5 | 0.474 | rx_pdown |
+| Static leakage, EN low from power-up (nA) | | 0.64 | rx_pdown |
+
+The figures come from `signoff run signoff/moorx.toml` in the same CI run of commit b7631d2, which ended in SIGNOFF PASS. The LNA's share of the power-down current is 0.014 uA, read at VSSL. FC fell 338 ns and READY rose 1088 ns after EN, as in the mixer.
+
+Of the noise at the RF stage's output, the 50 ohm source gives 54%, Lg's loss 16%, M1L 14.5%, M2L 6.6% and the mixer's M1 2.5%, by `.noise` with the summary point that makes ngspice keep each device's share (tools/noise_parts.py). The gain into RFIN and the receiver's IIP3 trade about one for one, and the runs that set the LNA's sizes are in LNA sizing at tt, among the project's recorded runs. The review cases L1 to L3 in the design review table give what the corners must still answer: the gain at 2.48 GHz and at slow_cold, the mixer's IIP3 behind the secondary, and M1L's current spread.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | mix_core, mix_bias, the moomix top with coils and route loads, and moomix_system with the sequencer |
+| spice/ | mix_core, mix_bias, the moomix top with coils and route loads, moomix_system with the sequencer, and the receiver's LNA and moorx top |
 | layout/ | the Magic scripts of the core, the bias and the macro, and the paint helpers they share |
 | crossings/ | the crossings configuration, outside CI |
-| benches/ | plain ngspice decks, the two bench rigs they include, and the bench-side copies of the core's and the bias's devices |
+| benches/ | plain ngspice decks, the bench rigs of the mixer and the receiver that they include, and the bench-side copies of the core's and the bias's devices |
 | model/ | the real-number model, its benches, and the block decks and scripts that make its parameters |
 | rtl/, tb/, flow/, make/ | sequencer and logic block, the sequencer's Icarus benches, the logic block's OpenROAD flow, and the make rules |
 | tools/ | measurement scripts that the benches run after ngspice |

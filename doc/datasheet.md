@@ -36,7 +36,7 @@ The corners are tt (typical, 1.5 V, 25 C), slow_cold (ss, 1.42 V, -40 C, high re
 
 ## Electrical characteristics
 
-Every figure below is from the transistors unless the source says the model. "Extracted" means that the core and the bias are both simulated as their drawn layouts' extractions with every parasitic capacitor, and the top, the coils and the sequencer's cells as schematics. The extracted figures come from `signoff run signoff/moomix.toml` in the CI script on a clean clone of commit d646f59, with the route loads of the analog top at or above the routes that the macro draws. The schematic figures come from `signoff sim signoff/moomix.toml gain s11 iip3 ifbw --schematic --corner tt,slow_cold,fast_hot` on commit db863d3, before the bias was drawn and RZ was added to it, so the two rows of each pair show what the layout of the core costs. The rows whose source names a make target come from that target's own run with the same circuits, on the commit that its record names (Input compression, and Active power at every corner, among the project's recorded runs).
+Every figure below is from the transistors unless the source says the model. "Extracted" means that the core and the bias are both simulated as their drawn layouts' extractions with every parasitic capacitor, and the top, the coils and the sequencer's cells as schematics. The extracted figures come from `signoff run signoff/moomix.toml` in the CI script on a clean clone of commit b7631d2, with the route loads of the analog top at or above the routes that the macro draws. The schematic figures come from `signoff sim signoff/moomix.toml gain s11 iip3 ifbw --schematic --corner tt,slow_cold,fast_hot` on commit db863d3, before the bias was drawn and RZ was added to it, so the two rows of each pair show what the layout of the core costs. The rows whose source names a make target come from that target's own run with the same circuits, on the commit that its record names (Input compression, and Active power at every corner, among the project's recorded runs).
 
 | Figure | Condition | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|---|
@@ -57,15 +57,15 @@ Every figure below is from the transistors unless the source says the model. "Ex
 | Gain after EN re-enabled in mid wake-up | 100 ns after READY | at least 6 dB | 11.66 | 11.53 | 12.17 | extracted |
 | DSB noise figure, estimate | .noise, quad frozen | 12 dB, stretch | 9.5 | 10.9 | 8.2 | extracted |
 | Ringdown of the RF stage | 10 ns after a current kick | at most -20 dB | -74.3 | -74.3 | -73.9 | extracted |
-| Tail-current loop peaking | closed loop in mix_bias | at most 1 dB | 0.0 | 0.0 | 0.24 | extracted |
+| Tail-current loop peaking | closed loop in mix_bias | at most 1 dB | 0.10 | 0.0 | 0.49 | extracted |
 | Saturation margin of M1, M2, the tails and the switches | LO quiet | at least 0 mV | 81 | 65 | 124 | extracted |
 | Saturation margin of the bias devices | LO quiet | at least 0 mV | 239 | 67 | 357 | extracted |
 | Each quad tail current (mA) | LO quiet | | 1.13 | 1.19 | 1.12 | extracted |
-| Saturation margins, 10 mismatch samples | core devices, bias devices | at least 0 mV | | 22.5 to 89, 9.5 to 118 | | extracted |
+| Saturation margins, 10 mismatch samples | core devices, bias devices | at least 0 mV | | 27.8 to 71, 6.6 to 104 | | extracted |
 
 The active power exceeds 10 mW at fast_hot, where the specification sets no limit, so budget your supply for 11.25 mW there.
 
-Each quad tail is set by Vgs over a res_high_po resistor, not by the constant-gm current, and holds 1.12 to 1.19 mA over the three corners. Vgs tracks the resistor only where process and resistors move together, so where they cross the tail moves much more (Crossings, among the project's recorded runs). The tightest bias margin in 10 mismatch samples at slow_cold is 9.5 mV.
+Each quad tail is set by Vgs over a res_high_po resistor, not by the constant-gm current, and holds 1.12 to 1.19 mA over the three corners. Vgs tracks the resistor only where process and resistors move together, so where they cross the tail moves much more (Crossings, among the project's recorded runs). The tightest bias margin in 10 mismatch samples at slow_cold is 6.6 mV.
 
 The DSB noise figure is an estimate from .noise with the quad frozen by DC currents into its gates, referred through the conversion gain, because ngspice has no periodic noise analysis and its devices are silent in a transient. The IIP3 rows use tones of -30 dBm at 2.450 and 2.460 GHz with the LO at 2.430 GHz. Runs with -25 dBm tones give the same IIP3 within 0.9 dB (Model records, in the project's recorded runs, section Compression and IM3).
 
@@ -103,13 +103,13 @@ EN, FC and READY, and the bias quantities normalised to their final values, at t
 
 | Figure | Condition | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Supply current (uA) | 0.5 us after EN falls, worst of three sequences, specification limit 5 uA | 0.463 | 0.428 | 0.429 |
+| Supply current (uA) | 0.5 us after EN falls, worst of three sequences, specification limit 5 uA | 0.465 | 0.436 | 0.432 |
 | Of which the sequencer's gate netlist (nA) | EN and clock low, operating point | 0.28 | 0.25 | 2.46 |
-| Charge of one power-down (pC) | drawn in the 0.75 us after EN falls, worst of the three sequences | 15.0 | 15.7 | 16.2 |
-| Static leakage (nA) | EN low from power-up, clock and LO stopped, sequencer included | 0.52 | 0.33 | 15.6 |
-| Bias block alone (uA) | mix_bias with the core as load, 0.5 us after EN falls on a running loop | 0.37 | 0.34 | 0.37 |
+| Charge of one power-down (pC) | drawn in the 0.75 us after EN falls, worst of the three sequences | 18.2 | 19.9 | 19.3 |
+| Static leakage (nA) | EN low from power-up, clock and LO stopped, sequencer included | 0.52 | 0.33 | 15.7 |
+| Bias block alone (uA) | mix_bias with the core as load, 0.5 us after EN falls on a running loop | 0.37 | 0.35 | 0.37 |
 
-The power-down current is the specification's row, limited to 5 uA at every corner. It is averaged over 8 clock periods from 0.5 us after EN falls, as the worst of three sequences (EN falling after a wake-up with the clock stopped, after READY, and in mid wake-up), with the LO and the clock running. It is not settled leakage. It is the tail of a slow discharge of the quad's sources through the switches, which falls for tens of microseconds. The charge is what a duty-cycled radio must budget for each power-down, most of it the clamps pulling the bias filters to their rails. The static leakage is read with EN low from power-up and the clock and LO stopped, after the discharge has ended. The sequencer's flops and gates draw nothing in the co-simulation, so their current comes from the sequencer's gate netlist (synthesised from rtl/mix_seq.sv onto sky130_fd_sc_hd cells) at transistor level with EN and the clock low, and it is included in the current and the leakage. The nanoampere figures include the simulator's minimum conductance (gmin, 1e-12 S) across every junction, so they are pessimistic. In a run of the leakage bench outside CI with gmin at 1e-15 S, the sequencer read 0.013 nA at tt and 2.2 nA at fast_hot.
+The figures come from the pdown, leakage and bias_pdown benches of the CI run of commit b7631d2, on the extracted core and bias. The power-down current is the specification's row, limited to 5 uA at every corner. It is averaged over 8 clock periods from 0.5 us after EN falls, as the worst of three sequences (EN falling after a wake-up with the clock stopped, after READY, and in mid wake-up), with the LO and the clock running. It is not settled leakage. It is the tail of a slow discharge of the quad's sources through the switches, which falls for tens of microseconds. The charge is what a duty-cycled radio must budget for each power-down, most of it the clamps pulling the bias filters to their rails. The static leakage is read with EN low from power-up and the clock and LO stopped, after the discharge has ended. The sequencer's flops and gates draw nothing in the co-simulation, so their current comes from the sequencer's gate netlist (synthesised from rtl/mix_seq.sv onto sky130_fd_sc_hd cells) at transistor level with EN and the clock low, and it is included in the current and the leakage. The nanoampere figures include the simulator's minimum conductance (gmin, 1e-12 S) across every junction, so they are pessimistic. In a run of the leakage bench outside CI with gmin at 1e-15 S, the sequencer read 0.013 nA at tt and 2.2 nA at fast_hot.
 
 ## IF offset and LO feedthrough
 
@@ -117,8 +117,8 @@ These are untrimmed, from 10 fixed-seed mismatch samples at tt on the extracted 
 
 | Figure | Least | Greatest |
 |---|---|---|
-| Differential IF offset (mV) | -7.8 | 1.4 |
-| LO power at the RF pin (dBm) | -83.2 | -74.2 |
+| Differential IF offset (mV) | -8.4 | 1.9 |
+| LO power at the RF pin (dBm) | -84.3 | -74.6 |
 
 ## Linearity
 
@@ -164,7 +164,7 @@ The model's parameters at each corner, its sweeps and the transistor points besi
 
 ## Layout
 
-The drawn core holds the Gm stage, the quad with its tails, the coupling and LO capacitors, the gate resistors and the IF loads, on 18,598 um2. layout/mix_core.tcl places the kit's device generators in Magic. The quad is a common-centroid array of two rows with end dummies, the tails are interleaved, and the loads and filter capacitors are mirrored. The drawn bias holds the beta multiplier, its start-up and power-down clamps, the replicas and the filters on 12,094 um2, drawn by layout/mix_bias.tcl with the same paint helpers. Its VGP mirror row is interleaved with end dummies, MA and MB stand in common centroid, MC2 sits between mirrored halves of MC3 and MC4, and PZ with PO and PBP with PTR are pairs. Both blocks pass DRC in KLayout and Magic and match their schematics in netgen (signoff/mix_core.toml and signoff/mix_bias.toml, SIGNOFF PASS in the CI run of commit d646f59). The coils are outside the macro.
+The drawn core holds the Gm stage, the quad with its tails, the coupling and LO capacitors, the gate resistors and the IF loads, on 18,598 um2. layout/mix_core.tcl places the kit's device generators in Magic. The quad is a common-centroid array of two rows with end dummies, the tails are interleaved, and the loads and filter capacitors are mirrored. The drawn bias holds the beta multiplier, its start-up and power-down clamps, the replicas, the LNA's bias mirror and the filters on 12,280 um2, drawn by layout/mix_bias.tcl with the same paint helpers. Its VGP mirror row is interleaved with end dummies, MA and MB stand in common centroid, MC2 sits between mirrored halves of MC3 and MC4, and PZ with PO and PBP with PTR are pairs. Both blocks pass DRC in KLayout and Magic and match their schematics in netgen (signoff/mix_core.toml and signoff/mix_bias.toml, SIGNOFF PASS in the CI run of commit b7631d2). The coils are outside the macro.
 
 ![Drawn core](mix_core_layout.png)
 
@@ -174,11 +174,11 @@ The drawn core, rendered from the GDS that `make layout` builds (`make layout-pn
 
 The drawn bias, rendered from its GDS (`make bias-layout-png`). The transistor rows are on the left, NMOS below and PMOS above, each net's metal4 spine in the middle, and the resistors and MIM capacitors on the right.
 
-The macro places the core, the bias and the logic block (the sequencer and its six boundary cells, taken through the OpenROAD flow) inside a VSS and VDDA ring on 49,178 um2, with every route between them drawn by layout/moomix_macro.tcl. It passes DRC in KLayout and Magic, matches spice/moomix_macro.spice in netgen, and its LEF abstract matches the layout (signoff/moomix_macro.toml, SIGNOFF PASS in the CI run of commit d646f59).
+The macro places the core, the bias and the logic block (the sequencer and its six boundary cells, taken through the OpenROAD flow) inside a VSS and VDDA ring on 49,178 um2, with every route between them drawn by layout/moomix_macro.tcl. It passes DRC in KLayout and Magic, matches spice/moomix_macro.spice in netgen, and its LEF abstract matches the layout (signoff/moomix_macro.toml, SIGNOFF PASS in the CI run of commit b7631d2).
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Static supply current of the extracted macro, EN low from power-up, clock and LO stopped (nA) | at most 5000 | 1.05 | 2.12 | 17.8 |
+| Static supply current of the extracted macro, EN low from power-up, clock and LO stopped (nA) | at most 5000 | 1.06 | 2.12 | 17.8 |
 
 ![Assembled macro](moomix_macro_layout.png)
 

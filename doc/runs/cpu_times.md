@@ -329,3 +329,7 @@ The settled window of rx_startup (1.3 to 1.4 us) was checked once, outside CI, w
 | 2.0 to 2.1 | 26.0429 |
 
 The settled window and the last one differ by 0.005 dB, and the gain wanders by 0.012 dB at most after READY, so gain_error_db is known to about 0.01 dB, 2% of its limit. M1L's mean gate voltage moved by 0.0009 mV and its drain current by 0.1 uA between the two windows. A longer run is therefore not needed.
+
+## With the receiver's first cut
+
+The CI script on a clean clone of commit b7631d2 (`CI=true /usr/bin/time -v bash .ci/run`, on the 8-core development machine with helpers' runs ended) exited 0 in 16 min 24 s of wall time, with 3,364 s user and 71 s system, 57.3 CPU minutes. pytest passed 309 tests in 72 s. Read from the file times of the logs, signoff/moomix.toml took 8 min 0 s with its faults, signoff/moomix_macro.toml 35 s and signoff/moorx.toml 4 min 55 s, whose longest run is rx_pdown. Every configuration ended in SIGNOFF PASS.

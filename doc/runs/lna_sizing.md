@@ -37,4 +37,4 @@ At -30 dBm the tones at RFIN are 56 mV and the readings lie 2 to 7 dB under the 
 | k of 0.8 | -24.5 | 25.04 | 13.61 | -12.41 |
 | primary of 18 nH, tuning MIM 8 by 8 um | -25.5 | 25.09 | 13.66 | -12.61 |
 
-Gain and IIP3 trade about one for one, and their sum stays near 12.6 dB against the 10 dB that the two rows need together. The mixer alone reads 11.65 dB and +3.3 dBm on the same blocks, a sum of 14.95 dB, so the mixer loses about 2.3 dB of it behind the transformer. The first cut keeps the primary of 25 nH, k of 0.7 and the 5 by 5 um MIM, which leaves 1.0 dB on the gain row and 1.6 dB on the IIP3 row.
+These IIP3 runs took a 5 ps step. rx_iip3 now takes 10 ps and reads -13.48 dBm for the first cut, 0.04 dB lower (Bench times, among the recorded runs). Gain and IIP3 trade about one for one, and their sum stays near 12.6 dB against the 10 dB that the two rows need together. The mixer alone reads 11.65 dB and +3.3 dBm on the same blocks, a sum of 14.95 dB, so the mixer loses about 2.3 dB of it behind the transformer. The first cut keeps the primary of 25 nH, k of 0.7 and the 5 by 5 um MIM, which leaves 1.0 dB on the gain row and 1.6 dB on the IIP3 row.
