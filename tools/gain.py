@@ -34,36 +34,39 @@ def conversion_gain(table, rf, positive, negative, f_rf, f_lo, start, stop):
     return 20 * math.log10(if_tone.amplitude / rf_tone.amplitude)
 
 
-def stage_gain(table, rf, stage, f_rf, f_lo, start, stop):
-    """Gain in dB from the RF pin tone to the RF tone at a node inside the chain."""
-    base = base_frequency([f_rf, f_lo])
-    expected = products([f_rf], [f_lo], 3)
-    pin = Spectrum(table.axis, table.real(rf), base, start, stop).tone(f_rf, expected)
-    node = Spectrum(table.axis, table.real(stage), base, start, stop).tone(f_rf, expected)
-    progress(f"{stage} {node.amplitude * 1e3:.4g} mV at {f_rf / 1e9:.6g} GHz ({node.margin_db:.0f} dB over floor)")
-    return 20 * math.log10(node.amplitude / pin.amplitude)
+def stage_tone(table, stage, f_rf, f_lo, start, stop):
+    """The RF tone at a node inside the chain, over the same window as tones()."""
+    node = Spectrum(table.axis, table.real(stage), base_frequency([f_rf, f_lo]), start, stop)
+    tone = node.tone(f_rf, products([f_rf], [f_lo], 3, node.nyquist))
+    progress(f"{stage} {tone.amplitude * 1e3:.4g} mV at {f_rf / 1e9:.6g} GHz ({tone.margin_db:.0f} dB over floor)")
+    return tone
+
+
+def add_columns(parse):
+    """The RF pin and IF columns and the RF frequency, which every gain reading takes."""
+    parse.add_argument("--rf", default="rfin", help="RF pin column (default rfin)")
+    parse.add_argument("--pos", default="ifp", help="positive IF column (default ifp)")
+    parse.add_argument("--neg", default="ifn", help="negative IF column (default ifn)")
+    parse.add_argument("--f-rf", required=True, type=quantity, help="RF frequency, Hz")
 
 
 def main(argv=None):
     parse = parser("Conversion gain from the RF pin to the differential IF.")
     parse.add_argument("file", help="wrdata transient")
-    parse.add_argument("--rf", default="rfin", help="RF pin column (default rfin)")
-    parse.add_argument("--pos", default="ifp", help="positive IF column (default ifp)")
-    parse.add_argument("--neg", default="ifn", help="negative IF column (default ifn)")
+    add_columns(parse)
     parse.add_argument("--stage", help="an RF node inside the chain, whose RF tone over the RF pin's is printed as stage_gain_db")
-    parse.add_argument("--f-rf", required=True, type=quantity, help="RF frequency, Hz")
     add_lo_window(parse)
     options = parse.parse_args(argv)
 
     def measure():
         table = require_axis(read(options.file), "time")
         progress(f"read {table.path} ({len(table)} points)")
-        gain = conversion_gain(table, options.rf, options.pos, options.neg,
-                               options.f_rf, options.f_lo, options.start, options.stop)
-        emit("conv_gain_db", gain)
+        _, if_tone, rf_tone = tones(table, options.rf, options.pos, options.neg,
+                                    options.f_rf, options.f_lo, options.start, options.stop)
+        emit("conv_gain_db", 20 * math.log10(if_tone.amplitude / rf_tone.amplitude))
         if options.stage:
-            emit("stage_gain_db", stage_gain(table, options.rf, options.stage, options.f_rf, options.f_lo,
-                                             options.start, options.stop))
+            node = stage_tone(table, options.stage, options.f_rf, options.f_lo, options.start, options.stop)
+            emit("stage_gain_db", 20 * math.log10(node.amplitude / rf_tone.amplitude))
 
     run(measure)
 

@@ -1,17 +1,14 @@
 """Conversion gain after wake-up against the settled gain"""
 
 from figures import MeasureError, add_lo_window, emit, parser, progress, quantity, require_axis, run
-from gain import conversion_gain
+from gain import add_columns, conversion_gain
 from wrdata import read
 
 
 def main(argv=None):
     parse = parser("Conversion gain over a window after wake-up and over a later, settled window, and their difference.")
     parse.add_argument("file", help="wrdata transient")
-    parse.add_argument("--rf", default="rfin", help="RF pin column (default rfin)")
-    parse.add_argument("--pos", default="ifp", help="positive IF column (default ifp)")
-    parse.add_argument("--neg", default="ifn", help="negative IF column (default ifn)")
-    parse.add_argument("--f-rf", required=True, type=quantity, help="RF frequency, Hz")
+    add_columns(parse)
     add_lo_window(parse)
     parse.add_argument("--settled", required=True, nargs=2, type=quantity, metavar=("START", "STOP"),
                        help="settled window, s, which must start at or after the first window's stop")

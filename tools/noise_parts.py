@@ -1,6 +1,5 @@
 """Largest noise contributors"""
 
-import math
 import re
 
 import numpy as np
@@ -16,7 +15,8 @@ def load(path):
     """Header and rows of a .noise plot written with 'wrdata FILE all'."""
     path = resolve(path)
     try:
-        lines = [line for line in open(path) if line.strip()]
+        with open(path) as handle:
+            lines = [line for line in handle if line.strip()]
     except OSError as error:
         raise DataError(f"cannot read {path}: {error.strerror}")
     if len(lines) < 2:
