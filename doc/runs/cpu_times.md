@@ -332,4 +332,4 @@ The settled window and the last one differ by 0.005 dB, and the gain wanders by 
 
 ## With the receiver's first cut
 
-The CI script on a clean clone of commit b7631d2 (`CI=true /usr/bin/time -v bash .ci/run`, on the 8-core development machine with helpers' runs ended) exited 0 in 16 min 24 s of wall time, with 3,364 s user and 71 s system, 57.3 CPU minutes. pytest passed 309 tests in 72 s. Read from the file times of the logs, signoff/moomix.toml took 8 min 0 s with its faults, signoff/moomix_macro.toml 35 s and signoff/moorx.toml 4 min 55 s, whose longest run is rx_pdown. Every configuration ended in SIGNOFF PASS.
+The CI script on a clean clone of commit b7631d2 (`CI=true /usr/bin/time -v bash .ci/run`, on the 8-core development machine with helpers' runs ended) exited 0 in 16 min 24 s of wall time, with 3,364 s user and 71 s system, 57.3 CPU minutes. pytest passed 309 tests in 72 s. Read from the file times of the logs, signoff/moomix.toml took 8 min 0 s with its faults, signoff/moomix_macro.toml 35 s and signoff/moorx.toml 4 min 55 s, whose longest run is rx_pdown. Every configuration ended in SIGNOFF PASS. A second run on a clean clone of commit 519a260, which changed only the gain and noise scripts' structure, exited 0 in 17 min 32 s, with 3,640 s user and 78 s system (62.0 CPU minutes), and read every receiver figure the same.
