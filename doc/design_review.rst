@@ -174,6 +174,12 @@ sizes that the reviewer had to guess where the plan gave none.
      - low
      - The LO starts as EN falls in each pdown run.
      - Bench times from a whole sign-off run, recorded with the project's runs.
+   * - T7
+     - With EN high through the supply ramp, READY rose 4 to 7 us before the
+       extracted macro's bias settled.
+     - medium
+     - None; the datasheet asks for EN low during the ramp.
+     - Runs outside CI.
 
 Review of the first cut
 -----------------------

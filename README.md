@@ -63,7 +63,7 @@ The RF pin drives a merged phase-splitting transconductance stage. A common-gate
 
 ## Wake-up
 
-When EN rises the bias starts at once, with fast-charge switches (FC) closed across every bias filter resistor. The sequencer synchronises EN, opens the switches on the 11th clock edge (about 330 ns) and raises READY on the 35th (about 1.08 us), then stops its own clock. A kit AND gate and clock-gate cell hold the sequencer's clock still whenever EN is low or READY is high. When EN falls the macro returns to power-down at once, without the clock. Hold EN low while VDDA ramps up, because the wake-up timing is defined from an EN edge. With EN already high the bias still starts (within 5 us at slow_cold), and the sequencer runs its whole count before READY rises.
+When EN rises the bias starts at once, with fast-charge switches (FC) closed across every bias filter resistor. The sequencer synchronises EN, opens the switches on the 11th clock edge (about 330 ns) and raises READY on the 35th (about 1.08 us), then stops its own clock. A kit AND gate and clock-gate cell hold the sequencer's clock still whenever EN is low or READY is high. When EN falls the macro returns to power-down at once, without the clock. Hold EN low while VDDA ramps up, because the wake-up timing is defined from an EN edge. With EN high during the ramp, neither the bias start-up time nor READY is defined, and READY can rise before the bias has started, because only EN low resets the sequencer.
 
 The benches also probe the core nets TP, TN, SP, SN, GP, GN, VB1, VB2, VBP, VLOCM and FC, which the analog top brings out as test ports. The s11 and noise benches freeze the quad by driving DC currents into GP and GN.
 
