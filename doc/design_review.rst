@@ -179,7 +179,7 @@ sizes that the reviewer had to guess where the plan gave none.
        extracted macro's bias settled.
      - medium
      - None; the datasheet asks for EN low during the ramp.
-     - Runs outside CI.
+     - No CI bench; 0.1 us ramps at three corners.
 
 Review of the first cut
 -----------------------

@@ -24,7 +24,7 @@ With FC decoded straight from the count, FC fell on the 10th gated clock edge, 2
 The pdown deck computed its worst current from vectors of three transient runs, but each run has its own plot, and the vectors of the earlier runs were out of reach. The deck now carries each result over as a variable.
 
 ## Bias dead after a supply ramp with EN high
-With EN tied high while VDDA ramped, the beta multiplier's start-up node was never precharged, because the precharge pfet was gated by EN, and the bias stayed in its zero-current state at every corner (VB1 at 8 mV after 5 us). A long pfet gated by the multiplier's nfet gate now holds the start-up node high whenever the loop is dead, and the running loop pulls it low. Run on the bias block alone after a 1 us ramp, the loop then starts at every corner, within 5 us at slow_cold.
+With EN tied high while VDDA ramped, the beta multiplier's start-up node was never precharged, because the precharge pfet was gated by EN, and the bias stayed in its zero-current state at every corner (VB1 at 8 mV after 5 us). A long pfet gated by the multiplier's nfet gate now holds the start-up node high whenever the loop is dead, and the running loop pulls it low. Run on the bias block's schematic alone after a 1 us ramp, the loop then starts at every corner, within 5 us at slow_cold.
 
 ## Tail-current loop with little phase margin
 The local loop that forces Vgs across R2 for the tail current had only 0.2 pF at its dominant node, and its closed-loop response peaked by 4.4 dB at tt. A 2 pF capacitor removed the peaking but slowed the tails' start-up to a 2.2% error at 1 us at slow_cold. About 1 pF gives no peaking at any corner and a 0.001% error at 1 us.
